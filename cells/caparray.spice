@@ -1,0 +1,38 @@
+* mobsca capacitor array: 22 units of 200 fF cap_mim_m3_1, top plates on x
+
+.subckt caparray x bot y vss
+
+* Cin, 20 units
+* w=l=9.85 gives 200 fF with the kit's 0.15 um edge growth. Top plate (first pin) on x.
+xcin01 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin02 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin03 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin04 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin05 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin06 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin07 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin08 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin09 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin10 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin11 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin12 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin13 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin14 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin15 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin16 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin17 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin18 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin19 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcin20 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* Cf, 2 units
+xcf1 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcf2 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* estimated wire and bottom-plate loads
+* Metal 3 bottom plates see the substrate at about 35 aF/um2. The dummy ring is drawn in the layout only.
+cwbot bot vss 70f
+cwy y vss 10f
+cwx x vss 15f
+
+.ends caparray

@@ -1,0 +1,43 @@
+* mobsca switch network: transmission gates S1 to S5 and the autozero switch
+
+.subckt swnet vdd vss inp inn vref x bot y oa out p1 p1b p1e p1eb p2 p2b
+
+* S1 inp to bot, phase 1
+* Inputs sit at 0 to 0.1 V, so the NMOS half carries the current. 8 um gives about 100 ohm.
+xs1n inp p1 bot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xs1p inp p1b bot vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S2 inn to bot, phase 2
+xs2n inn p2 bot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xs2p inn p2b bot vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S3 vref to y, phase 1
+xs3n vref p1 y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3p vref p1b y vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S4 y to oa, phase 2
+* oa reaches 1.35 V, where only the LVT PMOS half conducts well.
+xs4n y p2 oa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs4p y p2b oa vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+
+* S5 oa to out, phase 2, at most 0.5 kohm up to 1.4 V
+xs5n oa p2 out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs5p oa p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* S_az x to oa, early phase 1
+* NMOS sized for 0.4 kohm at ss_hot with x at 0.35 V. x sits on the shared inner drain.
+* The PMOS half hardly conducts at 0.35 V and is kept at the minimum.
+xazn x p1e oa vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xazp x p1eb oa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half-size dummies on x, driven in antiphase to take back the channel charge
+xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdmp x p1e x vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cwbot bot vss 20f
+cwy y vss 15f
+cwoa oa vss 30f
+cwout out vss 30f
+
+.ends swnet
