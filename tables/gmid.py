@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""gm/ID table of one SKY130 device at one corner, from a VGS sweep in ngspice."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lookup import GMID_COLUMNS, derive
+from spice import CORNERS, SimulationError, corner, junctions, library_line, simulate
+
+# device, polarity and shortest length (um)
+DEVICES = {
+    "nfet_01v8": ("n", 0.15),
+    "nfet_01v8_lvt": ("n", 0.15),
+    "pfet_01v8": ("p", 0.15),
+    "pfet_01v8_lvt": ("p", 0.35),
+}
+LENGTHS = (0.5, 1.0, 1.5, 2.0, 4.0)
+WIDTH = 10.0
+DRAIN_VOLTAGES = (0.3, 0.9)
+VGS_MAX = 1.8
+VGS_STEP = 0.005
+PARAMETERS = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgso", "cgdo", "vth", "vdsat")
+
+
+def deck(device, corner_name, lengths, step):
+    polarity, _ = DEVICES[device]
+    sign = 1 if polarity == "n" else -1
+    model = f"sky130_fd_pr__{device}"
+    setting = corner(corner_name)
+
+    lines = [f"* gm/ID sweep of {model} at {corner_name}",
+             library_line(corner_name),
+             f".temp {setting.temp:g}",
+             "vg g 0 0"]
+    saves = []
+    for k, vds in enumerate(DRAIN_VOLTAGES):
+        lines.append(f"vd{k} d{k} 0 {sign * vds:g}")
+        for j, length in enumerate(lengths):
+            name = f"x{k}_{j}"
+            lines.append(f"{name} d{k} g 0 0 {model} w={WIDTH:g} l={length:g} {junctions(WIDTH)}")
+            saves += [f"@m.{name}.m{model}[{parameter}]" for parameter in PARAMETERS]
+
+    lines += [".control",
+              "set num_threads=1",
+              "set filetype=ascii",
+              "save " + " ".join(saves),
+              f"dc vg 0 {sign * VGS_MAX:g} {sign * step:.6g}",
+              "write out.raw",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(device, corner_name, lengths, points):
+    step = VGS_STEP if points is None else VGS_MAX / (points - 1)
+    vectors = simulate(deck(device, corner_name, lengths, step), f"gmid_{device}_{corner_name}")
+    model = f"sky130_fd_pr__{device}"
+    vgs = np.abs(vectors["v(v-sweep)"])
+    expected = round(VGS_MAX / step) + 1
+    if vgs.size < expected:
+        raise SimulationError(f"{device} at {corner_name}: {vgs.size} sweep points, expected {expected}")
+
+    rows = []
+    for k, vds in enumerate(DRAIN_VOLTAGES):
+        for j, length in enumerate(lengths):
+            prefix = f"@m.x{k}_{j}.m{model}"
+            try:
+                raw = {parameter: vectors[f"{prefix}[{parameter}]"] for parameter in PARAMETERS}
+            except KeyError as missing:
+                raise SimulationError(f"{device} at {corner_name}: ngspice gave no vector {missing}") from None
+
+            # PMOS values are kept as magnitudes. ngspice's BSIM4 cgg, cgs and cgd leave out the
+            # overlap capacitance, so we add cgso and cgdo back.
+            id = np.abs(raw["id"])
+            gm = np.abs(raw["gm"])
+            gds = np.abs(raw["gds"])
+            cgg = raw["cgg"] + raw["cgso"] + raw["cgdo"]
+            cgs = -raw["cgs"] + raw["cgso"]
+            cgd = -raw["cgd"] + raw["cgdo"]
+            vth = np.abs(raw["vth"])
+            vdsat = np.abs(raw["vdsat"])
+
+            # rows with no current yet would divide by zero, so they are dropped
+            keep = (id > 0) & (gm > 0) & (gds > 0) & (cgg > 0)
+            if keep.sum() < 0.8 * vgs.size:
+                raise SimulationError(f"{device} L={length:g} at {corner_name}: too many empty points")
+            derived = derive(id, gm, gds, cgg, WIDTH)
+            columns = {"l_um": np.full(vgs.size, length), "w_um": np.full(vgs.size, WIDTH),
+                       "vds": np.full(vgs.size, vds), "vgs": vgs, "id": id, "gm": gm, "gds": gds,
+                       "cgg": cgg, "cgs": cgs, "cgd": cgd, "vth": vth, "vdsat": vdsat, **derived}
+            rows.append(np.column_stack([columns[name][keep] for name in GMID_COLUMNS]))
+    return np.vstack(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("device", choices=DEVICES)
+    parser.add_argument("corner", choices=CORNERS)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--lengths", type=float, nargs="+", help="lengths in um (default: the full set)")
+    parser.add_argument("--points", type=int, help="VGS points from 0 to 1.8 V (default: 5 mV steps)")
+    args = parser.parse_args()
+
+    shortest = DEVICES[args.device][1]
+    lengths = args.lengths or (shortest,) + LENGTHS
+    if min(lengths) < shortest:
+        parser.error(f"{args.device} has a minimum length of {shortest} um")
+    if args.points is not None and args.points < 3:
+        parser.error("--points must be at least 3")
+
+    table = sweep(args.device, args.corner, lengths, args.points)
+
+    setting = CORNERS[args.corner]
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    partial = args.output.with_name(args.output.name + ".part")
+    with open(partial, "w") as out:
+        out.write(f"# generated by tables/gmid.py: sky130_fd_pr__{args.device}, {args.corner} "
+                  f"({setting.process}, {setting.temp:g} C), bulk on source, PMOS as magnitudes, SI units\n")
+        out.write(",".join(GMID_COLUMNS) + "\n")
+        for row in table:
+            out.write(",".join(f"{value:.9e}" for value in row) + "\n")
+    partial.replace(args.output)
+    print(f"{args.output}: {len(table)} rows")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"gmid.py: {error}")
