@@ -3,7 +3,8 @@ mobsca OTA open-loop gain against output level, 0.3 V to 1.4 V
 .include cells/ota.spice
 .include cells/bias.spice
 
-vdd vdd 0 {vdd}
+* The plan's gain figure is stated at the low end of the supply, so the bench sets 1.62 V itself.
+vdd vdd 0 1.62
 xbias vdd 0 vbp bias
 xota vdd 0 vp vm out vbp ota
 
@@ -33,6 +34,8 @@ end
 let a0_min_db = vecmin(a0)
 let a0_at_0p35_db = a0[0]
 print levels a0
+let a0_max_db = vecmax(a0)
+print a0_max_db
 print a0_min_db
 .endc
 .end

@@ -40,13 +40,20 @@ xadcn2 out2 adc2 sample2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xadcp2 out2 adcb2 sample2 vhigh sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadcc2 sample2 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* out is read at the end of the hold phase, 5 ns before the ADC switch opens, as in the gain
+* bench. The charge that the ADC switch leaves on its own 1 pF depends on its gate swing, so the
+* value the ADC holds is printed apart (adc_shift_mv).
+
 .control
 set num_threads=1
-save v(sample1) v(sample2)
-tran 2n 8.4u 0 10n
-meas tran out_low find v(sample1) at=8.3u
-meas tran out_high find v(sample2) at=8.3u
+save v(out1) v(out2) v(sample1) v(sample2)
+tran 1n 8.4u 0 5n
+meas tran out_low find v(out1) at=7.99u
+meas tran out_high find v(out2) at=7.99u
+meas tran adc_low find v(sample1) at=8.3u
+meas tran adc_high find v(sample2) at=8.3u
 let shift_mv = (out_high - out_low) * 1000
-print shift_mv
+let adc_shift_mv = (adc_high - adc_low) * 1000
+print shift_mv adc_shift_mv
 .endc
 .end

@@ -8,11 +8,12 @@ xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=2 nf=32 ad=74.2 as=78.9 pd=
 
 * input pair
 * LVT because the gates sit at 0.35 V and the standard PMOS threshold is near 1 V.
-* L=1.5 for first-stage gain. Its gate is most of the 0.5 pF of parasitic on x.
+* L=1: its gate is most of the parasitic on x, which sets the output noise. L=1.5 had more
+* first-stage gain but 1.30 mV of noise at ff_cold and 125 C.
 * The wells sit at vdd, not at the source. The body effect lifts the tail by 0.13 V, so the
 * pair stays saturated above the mirror at ss_hot.
-xm1 d1 vm tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=20 ad=29 as=31.9 pd=206 ps=226
-xm2 d2 vp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1.5 nf=20 ad=29 as=31.9 pd=206 ps=226
+xm1 d1 vm tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=206 ps=226
+xm2 d2 vp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=206 ps=226
 
 * mirror load
 * LVT keeps d1 near 0.6 V, so the pair holds 0.4 V across it at ss_hot.

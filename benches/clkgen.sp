@@ -1,0 +1,218 @@
+mobsca clkgen testbench
+
+.param vdd=1.8
+.include cells/clkgen.spice
+
+* supply and clock
+* vhold stays at 0 V in the transient. The control block sets it to vdd for the second
+* operating point, which holds clk high.
+vdd vdd 0 {vdd}
+vclk clk_pulse 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
+vhold clk_drive clk_pulse dc 0
+rclk clk_drive clk 200
+
+xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
+
+* load: the switch network itself, with its signal nodes held near their working levels
+.include cells/swnet.spice
+xsw vdd 0 inp inn vref x bot y oa out p1 p1b p1e p1eb p2 p2b swnet
+vinp inp 0 0.05
+vinn inn 0 0
+vref vref 0 0.35
+vx xs 0 0.35
+rx xs x 1k
+voa oas 0 0.85
+roa oas oa 1k
+rbot bot 0 1g
+ry y 0 1g
+rout out 0 1g
+
+* estimated clock wires from the generator to the switches
+cp1 p1 0 20f
+cp1b p1b 0 20f
+cp1e p1e 0 20f
+cp1eb p1eb 0 20f
+cp2 p2 0 20f
+cp2b p2b 0 20f
+
+.control
+set num_threads=1
+
+* static levels, clk held low and then high through its 200 ohm
+op
+let supply = v(vdd)
+let low = vector(6)
+let low[0] = supply - v(p1)
+let low[1] = supply - v(p1e)
+let low[2] = v(p2)
+let low[3] = v(p1b)
+let low[4] = v(p1eb)
+let low[5] = supply - v(p2b)
+let low_error = vecmax(abs(low))
+set low_error = "$&low_error"
+alter vhold dc = $&supply
+op
+let supply = v(vdd)
+let high = vector(6)
+let high[0] = v(p1)
+let high[1] = v(p1e)
+let high[2] = supply - v(p2)
+let high[3] = supply - v(p1b)
+let high[4] = supply - v(p1eb)
+let high[5] = v(p2b)
+let high_error = vecmax(abs(high))
+let static_error_mv = 1000 * (high_error + $low_error + abs(high_error - $low_error)) / 2
+echo "static_error_mv = $&static_error_mv"
+alter vhold dc = 0
+
+* clocked run, the first cycle skipped
+save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) i(vdd)
+tran 1n 8.2u 0 100p
+
+let v10 = 0.1 * v(vdd)[0]
+let v50 = 0.5 * v(vdd)[0]
+let v90 = 0.9 * v(vdd)[0]
+
+* supply current over three whole cycles
+let iavg = 1
+meas tran iavg avg i(vdd) from=2u to=8u
+if iavg < 0
+  let iavg_ua = -1e6 * iavg
+  echo "iavg_ua = $&iavg_ua"
+else
+  echo "ERROR: no supply current was measured"
+end
+
+let broken = 0
+foreach start 2e-6 4e-6 6e-6
+
+  * Every edge time is preset to -1 in each cycle, because a failed meas keeps its old value.
+  foreach name p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
+    let $name = -1
+  end
+  foreach name p2_f10 p2_f50 p2_f90 p2b_r10 p2b_r50 p2b_r90 p1_r10 p1_r50 p1_r90 p1e_r10 p1e_r50 p1e_r90 p1b_f10 p1b_f50 p1b_f90 p1eb_f10 p1eb_f50 p1eb_f90
+    let $name = -1
+  end
+
+  * clk rises, phase 2 begins
+  let from = $start + 1e-6
+  let to = from + 400e-9
+  meas tran p1e_f90 when v(p1e)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p1e_f50 when v(p1e)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p1e_f10 when v(p1e)=$&v10 fall=1 from=$&from to=$&to
+  meas tran p1eb_r10 when v(p1eb)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p1eb_r50 when v(p1eb)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p1eb_r90 when v(p1eb)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p1_f90 when v(p1)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p1_f50 when v(p1)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p1_f10 when v(p1)=$&v10 fall=1 from=$&from to=$&to
+  meas tran p1b_r10 when v(p1b)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p1b_r50 when v(p1b)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p1b_r90 when v(p1b)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p2_r10 when v(p2)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p2_r50 when v(p2)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p2_r90 when v(p2)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p2b_f90 when v(p2b)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p2b_f50 when v(p2b)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p2b_f10 when v(p2b)=$&v10 fall=1 from=$&from to=$&to
+  let first = 1
+  foreach name p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
+    let first = (first + $name - abs(first - $name)) / 2
+  end
+  if first < from
+    let broken = 1
+  end
+
+  * clk falls, phase 1 begins
+  let from = $start + 2e-6
+  let to = from + 400e-9
+  meas tran p2_f90 when v(p2)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p2_f50 when v(p2)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p2_f10 when v(p2)=$&v10 fall=1 from=$&from to=$&to
+  meas tran p2b_r10 when v(p2b)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p2b_r50 when v(p2b)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p2b_r90 when v(p2b)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p1_r10 when v(p1)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p1_r50 when v(p1)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p1_r90 when v(p1)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p1e_r10 when v(p1e)=$&v10 rise=1 from=$&from to=$&to
+  meas tran p1e_r50 when v(p1e)=$&v50 rise=1 from=$&from to=$&to
+  meas tran p1e_r90 when v(p1e)=$&v90 rise=1 from=$&from to=$&to
+  meas tran p1b_f90 when v(p1b)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p1b_f50 when v(p1b)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p1b_f10 when v(p1b)=$&v10 fall=1 from=$&from to=$&to
+  meas tran p1eb_f90 when v(p1eb)=$&v90 fall=1 from=$&from to=$&to
+  meas tran p1eb_f50 when v(p1eb)=$&v50 fall=1 from=$&from to=$&to
+  meas tran p1eb_f10 when v(p1eb)=$&v10 fall=1 from=$&from to=$&to
+  let first = 1
+  foreach name p2_f10 p2_f50 p2_f90 p2b_r10 p2b_r50 p2b_r90 p1_r10 p1_r50 p1_r90 p1e_r10 p1e_r50 p1e_r90 p1b_f10 p1b_f50 p1b_f90 p1eb_f10 p1eb_f50 p1eb_f90
+    let first = (first + $name - abs(first - $name)) / 2
+  end
+  if first < from
+    let broken = 1
+  end
+
+  * phase figures of this cycle
+  let gap_12_ns = 1e9 * (p2_r50 - p1_f50)
+  let gap_21_ns = 1e9 * (p1_r50 - p2_f50)
+  let gap_21e_ns = 1e9 * (p1e_r50 - p2_f50)
+  let lead_ns = 1e9 * (p1_f50 - p1e_f50)
+
+  let skews = vector(6)
+  let skews[0] = p1e_f50 - p1eb_r50
+  let skews[1] = p1_f50 - p1b_r50
+  let skews[2] = p2_r50 - p2b_f50
+  let skews[3] = p2_f50 - p2b_r50
+  let skews[4] = p1e_r50 - p1eb_f50
+  let skews[5] = p1_r50 - p1b_f50
+  let skew_ns = 1e9 * vecmax(abs(skews))
+
+  let edges = vector(12)
+  let edges[0] = p1e_f10 - p1e_f90
+  let edges[1] = p1eb_r90 - p1eb_r10
+  let edges[2] = p1_f10 - p1_f90
+  let edges[3] = p1b_r90 - p1b_r10
+  let edges[4] = p2_r90 - p2_r10
+  let edges[5] = p2b_f10 - p2b_f90
+  let edges[6] = p2_f10 - p2_f90
+  let edges[7] = p2b_r90 - p2b_r10
+  let edges[8] = p1_r90 - p1_r10
+  let edges[9] = p1e_r90 - p1e_r10
+  let edges[10] = p1b_f10 - p1b_f90
+  let edges[11] = p1eb_f10 - p1eb_f90
+  let edge_ns = 1e9 * vecmax(edges)
+
+  * non-overlap at 10 % of vdd, with a complement active below 90 %
+  let last = 0
+  foreach name p1e_f10 p1_f10 p1b_r90 p1eb_r90
+    let last = (last + $name + abs(last - $name)) / 2
+  end
+  let gap_into_2 = (p2_r10 + p2b_f90 - abs(p2_r10 - p2b_f90)) / 2 - last
+  let last = 0
+  foreach name p2_f10 p2b_r90
+    let last = (last + $name + abs(last - $name)) / 2
+  end
+  let first = 1
+  foreach name p1e_r10 p1_r10 p1b_f90 p1eb_f90
+    let first = (first + $name - abs(first - $name)) / 2
+  end
+  let gap_into_1 = first - last
+  let gap_10pct_ns = 1e9 * (gap_into_1 + gap_into_2 - abs(gap_into_1 - gap_into_2)) / 2
+
+  if broken = 0
+    echo "gap_12_ns = $&gap_12_ns"
+    echo "gap_21_ns = $&gap_21_ns"
+    echo "gap_21e_ns = $&gap_21e_ns"
+    echo "lead_ns = $&lead_ns"
+    echo "skew_ns = $&skew_ns"
+    echo "edge_ns = $&edge_ns"
+    echo "gap_10pct_ns = $&gap_10pct_ns"
+  end
+end
+
+if broken = 1
+  echo "ERROR: a phase edge is missing from a clock cycle, so no timing figure is given"
+end
+.endc
+
+.end

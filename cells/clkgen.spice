@@ -1,0 +1,108 @@
+* mobsca clock generator, non-overlapping two-phase with an early p1e
+
+* Every PMOS is LVT, because the standard PMOS threshold (near -1.1 V at ss and -40 C)
+* leaves too little drive at 1.62 V. Logic NMOS are minimum length.
+
+.subckt clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
+
+* clk inverter, minimum size
+xclkb_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclkb_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross-coupled NOR pair
+* Each NOR takes the other side's driven output, so a phase starts only after its opposite
+* has fallen at the switch gates. Series PMOS doubled.
+xnor1_nclk n1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor1_nfb n1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor1_pclk nor1_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor1_pfb n1 p2 nor1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor2_nclk n2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor2_nfb n2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor2_pclk nor2_mid clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor2_pfb n2 p1 nor2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* phase 1 delay chain
+* Two 3 um long stages set the non-overlap gap (about 4.3 ns at tt, 2.6 ns at ff_cold and
+* 7.4 ns at ss_hot). Two short stages then restore a sharp edge before the drivers split.
+xdelay1a_n delay1a n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay1a_p delay1a n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay1b_n delay1b delay1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay1b_p delay1b delay1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay1c_n delay1c delay1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay1c_p delay1c delay1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphase1_n phase1 delay1c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphase1_p phase1 delay1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* phase 2 delay chain, as phase 1
+xdelay2a_n delay2a n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay2a_p delay2a n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay2b_n delay2b delay2a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay2b_p delay2b delay2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay2c_n delay2c delay2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay2c_p delay2c delay2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphase2_n phase2 delay2c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphase2_p phase2 delay2c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p1 hold-off
+* p1 is phase1 OR a copy delayed by two 2 um long stages, so p1 rises with p1e but falls
+* about 2.1 ns after it (1.35 ns at ff_cold). The NOR's series PMOS is wide to keep that
+* fall sharp.
+xholdoff_a_n holdoff_a phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdoff_a_p holdoff_a phase1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdoff_b_n holdoff_b holdoff_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xholdoff_b_p holdoff_b holdoff_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1nor_na p1n phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1nor_nb p1n holdoff_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1nor_pb p1nor_mid holdoff_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xp1nor_pa p1n phase1 p1nor_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* switch drivers
+* Each true/complement pair has the same depth: the one-inverter side goes through an
+* always-on transmission gate that stands in for the missing inverter. Driver widths follow
+* the loads, and gate widths were set for skew under 0.15 ns at every corner.
+
+* p1e, p1eb
+xp1e_pre_n p1e_pre phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1e_pre_p p1e_pre phase1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1e_n p1e p1e_pre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp1e_p p1e p1e_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1eb_gate_n p1eb_pre vdd phase1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1eb_gate_p p1eb_pre vss phase1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1eb_n p1eb p1eb_pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1eb_p p1eb p1eb_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p1, p1b
+xp1_gate_n p1_pre vdd p1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_gate_p p1_pre vss p1n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_n p1 p1_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp1_p p1 p1_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1b_pre_n p1b_pre p1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1b_pre_p p1b_pre p1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1b_n p1b p1b_pre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp1b_p p1b p1b_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p2, p2b
+xp2_pre_n p2_pre phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2_pre_p p2_pre phase2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_n p2 p2_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_p p2 p2_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2b_gate_n p2b_pre vdd phase2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b_gate_p p2b_pre vss phase2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b_n p2b p2b_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp2b_p p2b p2b_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* wire loads, estimated
+cw_clkb clkb vss 1f
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_phase1 phase1 vss 2f
+cw_phase2 phase2 vss 2f
+cw_p1n p1n vss 1f
+cw_p1e_pre p1e_pre vss 1f
+cw_p1eb_pre p1eb_pre vss 1f
+cw_p1_pre p1_pre vss 1f
+cw_p1b_pre p1b_pre vss 1f
+cw_p2_pre p2_pre vss 1f
+cw_p2b_pre p2b_pre vss 1f
+
+.ends clkgen
