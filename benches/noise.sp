@@ -80,5 +80,12 @@ print noise_hold_uv
 
 let noise_uv = sqrt(noise2.noise_autozero_uv ^ 2 + noise_hold_uv ^ 2)
 print noise_uv
+
+* C_x at the autozero operating point, from the current that S_az feeds into x
+alter vinp1 ac = 0
+alter vq ac = 1
+ac lin 1 10k 10k
+let c_x_pf = 1e12 * abs(imag(i(vq) / v(x1))) / (2 * pi * 10e3)
+print c_x_pf
 .endc
 .end

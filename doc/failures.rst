@@ -133,7 +133,24 @@ the gain, follow the supply. Three attempts were recorded at ff_cold and 125 C (
      - 1311
 
 Every change that lowers the mirror's gate voltage raises its transconductance and so its noise,
-which already sets the noise row. The row stays open with 5.06 mV.
+which already sets the noise row.
+
+The headroom that mattered was on the other side of the pair. d2 sits at the gate voltage of the
+second-stage NMOS (0.63 V at ff and 125 C), which left xm2 about 0.25 V. The second stage was
+changed as follows, and every corner of the row now passes, the worst being 1.71 mV at ff_cold
+and -40 C:
+
+* xm6 three times as wide (w = 270) at half the current, so it runs at about a sixth of the
+  mirror's density and d2 falls to about 0.45 V. The systematic offset that this leaves (up to
+  9 mV at ff and 125 C) is stored by autozero.
+* The second-stage source cut to 9 units and the tail raised to 18 units, both built as two
+  stacked devices, so that their currents move less between 1.62 V and 1.98 V.
+* Cc raised to 11 pF (five MIM units of 33 um), which brings the autozero phase margin back to
+  64.8 deg at ff_cold after the second-stage transconductance was halved.
+
+About 1.4 mV to 1.8 mV of shift remains at every corner, also at -40 C, where the OTA's gain
+accounts for less than 0.1 mV of it. Its source has not been found yet. It grows with Cc and
+shrinks when the current sources are stacked.
 
 Clock generator tested on lumped loads
 --------------------------------------

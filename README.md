@@ -67,7 +67,7 @@ connected. An ADC switch that opens 20 ns after the fall holds 16 to 18 mV too h
 
 | Block | File | Content |
 |---|---|---|
-| ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, 8 pF Miller capacitor with a poly nulling resistor |
+| ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11 pF Miller capacitor with a poly nulling resistor |
 | bias | cells/bias.spice | beta-multiplier reference with a poly resistor and a start-up that turns itself off |
 | swnet | cells/swnet.spice | transmission gates S1 to S5 and S_az, with a half-size dummy on x |
 | caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF, Cin = 20 and Cf = 2 |
