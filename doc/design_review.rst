@@ -82,4 +82,4 @@ reading of the revised plan. The last column names the bench, row or run that co
        is low. The README states it at the out port.
      - ``adc_late`` opens the ADC switch 5 ns before, at and 20 ns after the fall of clk. The
        row ``adc_edge`` holds the shift at the fall to 0.5 mV (0.01 mV at tt), and the late
-       opening shows 16.8 mV at tt.
+       opening shows 16.1 mV at tt.

@@ -32,20 +32,32 @@ ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.23 % | tt |
-| gain error, every corner | within 1 % | -0.39 % | ss_hot |
-| output noise at 125 C | at most 1200 uV | 1161 uV | ff_cold |
-| input-referred offset, 3 sigma of 20 samples | within 2 mV | -0.05 mV | tt |
-| phase margin, hold loop | at least 60 deg | 90.6 deg | ff_cold |
-| phase margin, autozero loop | at least 60 deg | 73.4 deg | ff_cold |
-| output shift, 1.62 V to 1.98 V | within 2 mV | 5.06 mV (missed) | ff_cold, 125 C |
-| supply power | at most 1 mW | 0.74 mW | tt |
-| bias start-up ratio, ramps 100 ns to 1 ms | 0.95 to 1.05 | 0.9998 | ss_hot |
+| gain error, typical | within 0.5 % | -0.17 % | tt |
+| gain error, every corner | within 1 % | -0.27 % | ss_hot |
+| output noise at 125 C | at most 1200 uV | 1152 uV | ff_cold |
+| input-referred offset, 3 sigma of 20 samples | within 2 mV | 0.038 mV | tt |
+| phase margin, hold loop | at least 60 deg | 89.9 deg | ss_cold |
+| phase margin, autozero loop | at least 60 deg | 64.8 deg | ff_cold |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 1.71 mV | ff_cold, -40 C |
+| supply power | at most 1 mW | 0.58 mW | tt |
+| bias start-up ratio, ramps 100 ns to 1 ms | 0.95 to 1.05 | 0.99999 | ss_hot |
 | model noise against transistors | within 20 % | not built | |
 
-The output shift also misses at tt and 125 C (2.29 mV). The stretch goals are 0.3 % of gain error
-(met, -0.23 % at tt) and 800 uV of noise (missed). Every open item and its reason is listed in
-signoff/pending, which CI prints.
+The stretch goals are 0.3 % of gain error (met, -0.17 % at tt) and 800 uV of noise (missed). The
+project's own rows hold the plan's budgets and the review cases:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.023 % | ss_hot |
+| memory, cycles 1 and 4 at 50 mV | within 0.05 % | 0.031 % | ss_hot |
+| S_az on-resistance | at most 400 ohm | 294 ohm | ss_hot |
+| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 65.8 dB (missed) | ss_hot, 1.4 V |
+| OTA gain, typical | at least 80 dB | 70.7 dB (missed) | tt, 1.4 V |
+| non-overlap gaps | 2 ns to 10 ns | 2.59 ns to 7.38 ns | ff_cold, ss_hot |
+| lead of p1e over p1 | at least 1 ns | 1.34 ns | ff_cold |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.026 mV | ss_hot |
+
+Every open item and its reason is listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -60,7 +72,7 @@ signoff/pending, which CI prints.
 
 out is driven only while clk is high. The ADC's sampling switch must open before clk falls,
 because S5 opens a few nanoseconds after the fall and leaves its charge on whatever is still
-connected. An ADC switch that opens 20 ns after the fall holds 16 to 18 mV too high at full scale
+connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV too high at full scale
 (`adc_late` bench). out is not valid while clk is low.
 
 ## Blocks
