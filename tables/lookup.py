@@ -67,6 +67,15 @@ def read_table(path, columns):
     return {name: data[:, header.index(name)] for name in columns}
 
 
+def write_table(path, comment, columns, lines):
+    """Write a CSV under one '#' comment line, through a partial file so a stopped run leaves none."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".part")
+    partial.write_text("\n".join([f"# {comment}", ",".join(columns), *lines]) + "\n")
+    partial.replace(path)
+
+
 def gmid_path(device, corner, folder=None):
     return Path(folder or FOLDER) / f"gmid_{device}_{corner}.csv"
 
