@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lookup import GMID_COLUMNS, derive, write_table
-from spice import CORNERS, SimulationError, corner, junctions, library_line, simulate
+from spice import CORNERS, SimulationError, control, corner, junctions, library_line, simulate
 
 # device, polarity and shortest length (um)
 DEVICES = {
@@ -43,14 +43,7 @@ def deck(device, corner_name, lengths, step):
             lines.append(f"{name} d{k} g 0 0 {model} w={WIDTH:g} l={length:g} {junctions(WIDTH)}")
             saves += [f"@m.{name}.m{model}[{parameter}]" for parameter in PARAMETERS]
 
-    lines += [".control",
-              "set num_threads=1",
-              "set filetype=ascii",
-              "save " + " ".join(saves),
-              f"dc vg 0 {sign * VGS_MAX:g} {sign * step:.6g}",
-              "write out.raw",
-              ".endc",
-              ".end"]
+    lines += control(saves, f"dc vg 0 {sign * VGS_MAX:g} {sign * step:.6g}")
     return "\n".join(lines) + "\n"
 
 

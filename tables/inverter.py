@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lookup import INVERTER_COLUMNS, write_table
-from spice import CORNERS, SimulationError, corner, junctions, library_line, simulate
+from spice import CORNERS, SimulationError, control, corner, junctions, library_line, simulate
 
 NMOS_WIDTH = 0.65
 PMOS_WIDTH = 1.3
@@ -42,14 +42,7 @@ def deck(corner_name):
                       f"c{size}_{k} {out} 0 {load:g}"]
             saves.append(f"v({out})")
 
-    lines += [".control",
-              "set num_threads=1",
-              "set filetype=ascii",
-              "save " + " ".join(saves),
-              f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-              "write out.raw",
-              ".endc",
-              ".end"]
+    lines += control(saves, f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
     return "\n".join(lines) + "\n"
 
 

@@ -49,6 +49,18 @@ def junctions(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
+def control(saves, analysis):
+    """Closing lines of a deck: one single-threaded analysis whose saved vectors go to out.raw."""
+    return [".control",
+            "set num_threads=1",
+            "set filetype=ascii",
+            "save " + " ".join(saves),
+            analysis,
+            "write out.raw",
+            ".endc",
+            ".end"]
+
+
 def simulate(deck, label):
     """Run a deck that writes out.raw in its working folder and return its vectors by name."""
     with tempfile.TemporaryDirectory(prefix=f"tables_{label}_") as work:
