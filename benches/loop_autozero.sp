@@ -1,6 +1,6 @@
 mobsca autozero-phase loop: OTA in unity gain through S_az onto x
 .param vdd=1.8
-.include benches/mobsca_probed.spice
+.include benches/mobsca_open.spice
 
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35
@@ -14,11 +14,10 @@ rinn inn_s inn 100
 vclk clk_s 0 0
 rclk clk_s clk 200
 
-* OTA output straight to the network; the loop is opened at x, between S_az and the array
-voo oo oa 0
-vi x xs dc 0 ac 0
-ii 0 xs dc 0 ac 0
-xdut vdd 0 inp inn vref clk out oo oa xs x mobsca_probed
+* loop opened between the OTA output and the switch side
+vi oa oo dc 0 ac 0
+ii 0 oo dc 0 ac 0
+xdut vdd 0 inp inn vref clk out oo oa mobsca_open
 
 * ADC switch open in phase 1, its 1 pF still hangs on out
 xadcn out 0 sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,19 +27,14 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set num_threads=1
 op
-let ron_az = 1 / (@m.xdut.xsw.xazn.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xsw.xazp.msky130_fd_pr__pfet_01v8_lvt[gds])
-let v_x = v(x)
+let v_x = v(xdut.xcore.x)
 let v_oa = v(oa)
-print ron_az v_x v_oa
+print v_x v_oa
 
 * voltage injection
 alter vi ac = 1
 ac dec 20 10 1g
-let tv = -v(xs) / v(x)
-let cx_f = imag(-i(vi) / v(x)) / (2 * pi * frequency)
-meas ac cx find cx_f at=10k
-let c_x_pf = cx * 1e12
-print c_x_pf
+let tv = -v(oo) / v(oa)
 
 * current injection
 alter vi ac = 0

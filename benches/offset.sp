@@ -27,12 +27,21 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 set num_threads=1
-save v(sample)
-tran 2n 16.4u 0 10n
-meas tran out_20mv find v(sample) at=8.3u
-meas tran out_80mv find v(sample) at=16.3u
+save v(out) v(sample)
+tran 1n 16.4u 0 5n
+
+* out at the end of the hold phase, 5 ns before the ADC switch opens, as the gain bench reads it
+meas tran out_20mv find v(out) at=7.99u
+meas tran out_80mv find v(out) at=15.99u
 let gain = (out_80mv - out_20mv) / 0.06
 let offset_mv = ((out_20mv - 0.35) / gain - 0.02) * 1000
-print gain offset_mv
+
+* The ADC's held value carries its own switch charge, which cancels part of the amplifier's
+* offset, so it is printed apart.
+meas tran adc_20mv find v(sample) at=8.3u
+meas tran adc_80mv find v(sample) at=16.3u
+let adc_gain = (adc_80mv - adc_20mv) / 0.06
+let adc_offset_mv = ((adc_20mv - 0.35) / adc_gain - 0.02) * 1000
+print gain offset_mv adc_offset_mv
 .endc
 .end

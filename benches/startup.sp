@@ -18,8 +18,8 @@ rp cm vp 100
 rm cm vm 100
 cout out 0 5p
 
-* unit copy, drain held at vbp
-xcopy dcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* copy of the diode, drain held at vbp
+xcopy dcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=6 ad=13.9 as=16.2 pd=97.7 ps=114
 ecopy dcopy 0 vbp 0 1
 
 * The reference is this same instance in a DC operating point, so both figures share one mismatch draw.
@@ -45,7 +45,7 @@ let vsgref = v(vdd) - v(vbp)
 
 * reference must be running
 * Both branches of a running reference carry the unit current. A start-up stuck on carries the
-* unit branch alone, so the supply current over the unit copy falls from 2 to 1.
+* diode branch alone, so the supply current over the diode copy falls from 2 to 1.
 let branches = iref / icopy
 if iref < 5u | vsgref < 0.7 | branches < 1.8 | branches > 2.3
   echo "error: the reference operating point is not running"

@@ -25,14 +25,13 @@ xs5n oa p2 out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 xs5p oa p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
 
 * S_az x to oa, early phase 1
-* NMOS sized for 0.4 kohm at ss_hot with x at 0.35 V. x sits on the shared inner drain.
-* The PMOS half hardly conducts at 0.35 V and is kept at the minimum.
+* NMOS only, sized for 0.4 kohm at ss_hot with x at 0.35 V. A PMOS half would leak into x through
+* the hold phase at ff, 125 C and 1.62 V, where it is off by only 0.27 V with oa at 1.35 V.
+* x sits on the shared inner drain.
 xazn x p1e oa vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-xazp x p1eb oa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* half-size dummies on x, driven in antiphase to take back the channel charge
+* half-size dummy on x, driven in antiphase to take back the channel charge
 xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdmp x p1e x vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
 cwbot bot vss 20f
