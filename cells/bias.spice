@@ -2,23 +2,23 @@
 
 .subckt bias vdd vss vbp
 
-* diode of three units, about 11 uA a unit at tt, mirrored by the OTA (its units are w=32 l=2)
-* Three units rather than one, so vbp recovers within 0.5 us from the kick that each output
-* step gives it through the second-stage source. With one unit it took microseconds, and at ff,
-* 125 C and 1.62 V the OTA's offset followed it through the hold phase.
-xm1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=6 ad=13.9 as=16.2 pd=97.7 ps=114
+* diode of four units, about 11 uA a unit at tt, mirrored by the OTA (its units are w=32 l=2)
+* Four units rather than one, so vbp recovers within the hold phase from the kick that each
+* output step gives it through the second-stage source. With one unit it took microseconds, and
+* at ff, 125 C and 1.62 V the OTA's offset followed it through the hold phase.
+xm1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=18.6 as=20.9 pd=130 ps=147
 
 * four times the diode, over the resistor
 * Its n-well is tied to its own source, so the 0.1 V across the resistor adds no body effect.
-xm2 vn vbp nr nr sky130_fd_pr__pfet_01v8 w=384 l=2 nf=24 ad=55.7 as=58 pd=391 ps=407
+xm2 vn vbp nr nr sky130_fd_pr__pfet_01v8 w=512 l=2 nf=32 ad=74.2 as=76.6 pd=521 ps=537
 
-* reference resistor, about 2.7 kohm, sets the current
-xr vdd nr vss sky130_fd_pr__res_high_po w=1.41 l=11
+* reference resistor, about 2 kohm, sets the current
+xr vdd nr vss sky130_fd_pr__res_high_po w=1.41 l=7.9
 
 * NMOS mirror, long for matching
 * At ss_cold the unit takes 1.3 V of 1.62 V, which leaves xm4 about 0.33 V of drain.
-xm3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=8.12 pd=49.7 ps=58
-xm4 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=8.12 pd=49.7 ps=58
+xm3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=10.4 pd=66.3 ps=74.6
+xm4 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=10.4 pd=66.3 ps=74.6
 
 * start-up sense, weak pull-up
 * The gates sit on vn rather than vss. The pull-up gives a few hundred nA while the reference is
@@ -26,7 +26,7 @@ xm4 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=6 ad=6.96 as=8.12 pd=49.7
 xs1 s1 vn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2 s vn s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* start-up release, 1/48 copy of xm3, over ten times the pull-up once running
+* start-up release, 1/64 copy of xm3, over ten times the pull-up once running
 xs3 s vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up injector, only has to pull vbp down while s is high

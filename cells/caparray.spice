@@ -41,10 +41,4 @@ xcf1 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcf2 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcf3 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* estimated wire and bottom-plate loads
-* Metal 3 bottom plates see the substrate at about 35 aF/um2. The dummy ring is drawn in the layout only.
-cwbot bot vss 70f
-cwy y vss 10f
-cwx x vss 15f
-
 .ends caparray

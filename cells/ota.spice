@@ -2,12 +2,13 @@
 
 .subckt ota vdd vss vp vm out vbp
 
-* tail, 22 bias units of w=32 l=2 at about 11 uA
-* Built as two stacked halves, each 44 units wide, so the tail current hardly moves between
+* tail, 23 bias units of w=32 l=2 at about 11 uA
+* Built as two stacked halves, each 46 units wide, so the tail current hardly moves between
 * 1.62 V and 1.98 V. The upper half sits in triode and takes about 40 mV.
-* 18 units left the hold phase 0.16 % short of settled at ss_hot with the 30:3 array.
-xmt tail vbp mt vdd sky130_fd_pr__pfet_01v8 w=1408 l=2 nf=88 ad=204 as=210 pd=1434 ps=1473
-xmu mt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1408 l=2 nf=88 ad=204 as=210 pd=1434 ps=1473
+* 18 units left the hold phase 0.16 % short of settled at ss_hot with the 30:3 array, and each
+* unit more costs about 0.7 deg in the autozero loop at ff_cold.
+xmt tail vbp mt vdd sky130_fd_pr__pfet_01v8 w=1472 l=2 nf=92 ad=213 as=218 pd=1499 ps=1532
+xmu mt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1472 l=2 nf=92 ad=213 as=218 pd=1499 ps=1532
 
 * input pair
 * LVT because the gates sit at 0.35 V and the standard PMOS threshold is near 1 V.
@@ -21,25 +22,26 @@ xm2 d2 vp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=
 * mirror load
 * LVT keeps d1 near 0.6 V, so the pair holds 0.4 V across it at ss_hot. Widened with the tail
 * to keep its density: at w=80 the pair ran out of drain headroom at ff, 125 C and 1.62 V, and
-* the OTA's offset passed 10 mV.
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=10 ad=14.5 as=17.4 pd=103 ps=124
-xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=10 ad=14.5 as=17.4 pd=103 ps=124
+* the OTA's offset passed 10 mV. Eight fingers, so the layout can draw it as ABBA.
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
+xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
 
-* second stage, 12 units, about 130 uA
+* second stage, 14 units, about 150 uA
 * xm6 runs at about a sixth of the mirror's current density, so d2 sits near 0.45 V rather than
 * 0.63 V at ff and 125 C. That gives xm2 the drain headroom it lacked there at 1.62 V, where the
 * first-stage gain collapsed. The systematic offset rises to about 9 mV there, which autozero removes.
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=360 l=2 nf=40 ad=52.2 as=55.1 pd=372 ps=393
+xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=420 l=2 nf=42 ad=60.9 as=63.8 pd=432 ps=453
 
-* 12 units, stacked like the tail
-xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=768 l=2 nf=48 ad=111 as=116 pd=781 ps=814
-xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=768 l=2 nf=48 ad=111 as=116 pd=781 ps=814
+* 14 units, stacked like the tail
+xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=896 l=2 nf=56 ad=130 as=135 pd=912 ps=945
+xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=896 l=2 nf=56 ad=130 as=135 pd=912 ps=945
 
 * Miller capacitor, about 11.9 pF of MIM, set by the noise budget
 * Six units of 30 um (the largest unit that the kit's generator draws) and one of 21.5 um.
 * 10.9 pF left too little margin in the autozero loop at ff_cold, and 12.8 pF cost 0.2 % of
-* settling at ss_hot. Rz (l=8) was swept with the second stage for 64 deg or more in that loop.
-xrz d2 cz vss sky130_fd_pr__res_high_po w=2.85 l=8
+* settling at ss_hot. Rz (l=7) and the second stage were swept on the extracted core for 64 deg
+* in that loop with the hold phase settled to 0.04 % at ss_hot.
+xrz d2 cz vss sky130_fd_pr__res_high_po w=2.85 l=7
 xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -47,14 +49,5 @@ xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc7 cz out sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-
-* estimated wire loads, out with the MIM bottom plates
-cw1 d1 vss 15f
-cw2 d2 vss 25f
-cw3 tail vss 20f
-cw4 out vss 200f
-cw5 cz vss 30f
-cw6 mt vss 10f
-cw7 m7 vss 10f
 
 .ends ota

@@ -21,8 +21,18 @@ xs4n y p2 oa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58
 xs4p y p2b oa vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
 * S5 oa to out, phase 2, at most 0.5 kohm up to 1.4 V
-xs5n oa p2 out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs5p oa p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+* A T: two gates in series, with their middle held at vref through phase 1. The ADC's switch
+* closes on the rise of clk, about 1.5 ns before S_az opens, and out then steps by up to 0.2 V
+* (S5's own charge from the last fall of clk). A single gate coupled that step into oa and so
+* into x, about 0.2 % of memory on the extracted core.
+xs5an oa p2 mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xs5ap oa p2b mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+xs5bn mid p2 out vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xs5bp mid p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+
+* S5's middle to vref, phase 1, only has to hold a few femtofarads
+xs5sn mid p1 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5sp mid p1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S_az x to oa, early phase 1
 * NMOS only, sized for 0.4 kohm at ss_hot with x at 0.35 V. A PMOS half would leak into x through
@@ -30,13 +40,10 @@ xs5p oa p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22
 * x sits on the shared inner drain.
 xazn x p1e oa vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
-* half-size dummy on x, driven in antiphase to take back the channel charge
-xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* estimated wire loads
-cwbot bot vss 20f
-cwy y vss 15f
-cwoa oa vss 30f
-cwout out vss 30f
+* dummy on x, driven in antiphase to take back the channel charge
+* Three quarters of S_az, because S_az leaves about three quarters of its channel charge on x
+* (oa is the low-impedance side). A half-size dummy left 1.0 mV to 1.3 mV of output shift over
+* the supply range and a full-size one -1.1 mV; this one leaves 0.12 mV or less.
+xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 .ends swnet

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any circuit was built. Concrete cases
 were worked through it at the worst corner, and each case below failed on the plan as first
 written, so the plan was changed before design work started. Cases 8 and 9 came from a second
-reading of the revised plan. The last column names the bench, row or run that covers the case.
+reading of the revised plan. Cases 10 to 16 were measured on the first cut, all five blocks in
+transistors, and were fixed in the next design step. The last column names the bench, row or run
+that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +65,9 @@ reading of the revised plan. The last column names the bench, row or run that co
      - Any capacitance from x to oa, y or out adds to Cf. 0.1 fF costs 0.025 % of gain.
      - medium
      - At most 0.2 fF of such coupling. x is routed alone and shielded.
-     - Not built yet: waits for the drawn core, listed in ``signoff/pending``.
+     - ``x_coupling`` reads the capacitors from x to oa, oo, y and out in the extracted core
+       (row ``x_coupling``, at most 0.2 fF beyond Cf's own share). The array's wiring adds
+       0.006 fF. S_az's own stripes add 0.50 fF, which is open.
    * - 8
      - The core was to be drawn and extracted block by block and joined by ideal nodes, so the
        wires between ota, swnet and caparray, where x runs beside oa, y and bot, would be in no
@@ -72,7 +76,9 @@ reading of the revised plan. The last column names the bench, row or run that co
      - high
      - The core (ota, swnet and caparray) is to be drawn, checked and extracted as one cell, and its
        extracted netlist simulated in the main configuration.
-     - Not built yet: the rule stands in the pending row for the drawn core.
+     - ``layout/core.py`` draws the core as one cell. ``signoff/core.toml`` checks its DRC, LVS
+       and extraction, and ``signoff/mobsca.toml`` judges every row on the extracted core. The
+       planted fault ``cf_unit_open`` (one Cf unit left off x) must fail LVS.
    * - 9
      - The plan said both that out holds the result through phase 1 and that the ADC switch opens
        before clk falls. out floats while S5 is open, and an ADC switch that opens after S5 takes
@@ -83,3 +89,56 @@ reading of the revised plan. The last column names the bench, row or run that co
      - ``adc_late`` opens the ADC switch 5 ns before, at and 20 ns after the fall of clk. The
        row ``adc_edge`` holds the shift at the fall to 0.5 mV (0.01 mV at tt), and the late
        opening shows 16.1 mV at tt.
+   * - 10
+     - At ff, 125 C and 1.62 V the autozero switch's LVT PMOS half, off by only 0.27 V with oa at
+       1.35 V, leaked into x through the hold phase. Gain error -0.97 % after the step to
+       50 mV, 0.15 % of nonlinearity.
+     - high
+     - S_az is an NMOS switch alone, since x sits at 0.35 V where a PMOS half does not conduct.
+     - The locked corner ff_hot in every row. ``linearity`` (five levels, best-fit line) with the
+       row ``inl``, at most 0.05 % of the span.
+   * - 11
+     - The offset bench read the ADC's held sample, whose own switch charge cancels most of the
+       amplifier's offset, and reported 0.038 mV.
+     - medium
+     - ``offset`` reads out 5 ns before the ADC switch opens, as ``gain`` does, and prints the
+       ADC's figure apart (``adc_offset_mv``).
+     - The row ``offset``, 20 samples at tt and ss_cold.
+   * - 12
+     - Noise on the schematic was 1152 uV at ff_cold and 125 C, 4 % under the limit before
+       drawing. Three quarters of the autozero-phase power came from the second stage, the
+       mirror and Rz, which the budget had left out.
+     - high
+     - Cin and Cf became 30 and 3 units, Cc 11.9 pF, the OTA was rebalanced for both loops, and
+       the budget was rebuilt from the per-device contributions (doc/noise_budget.rst).
+     - The rows ``noise`` (extracted core) and ``noise_schematic`` (schematic, with 10 % margin
+       taken as 1080 uV in the design notes).
+   * - 13
+     - The autozero loop had 64.8 deg at ff_cold on the schematic, and the drawn core's
+       capacitance on oa and x would take part of the margin.
+     - medium
+     - Margin kept for the layout, and the loops judged on the extracted core.
+     - ``loop_autozero`` and ``loop_hold`` on the extracted core at every corner, opened between
+       oo and oa.
+   * - 14
+     - 1.4 mV to 1.8 mV of supply shift at every corner had no known source.
+     - medium
+     - A trial with the same gate waveforms for S_az in both supply copies removed it, so the
+       source is S_az's charge, which follows its gate swing. The dummy is now three quarters of
+       S_az.
+     - The row ``supply_shift`` on the extracted core, at both temperature ends.
+   * - 15
+     - The loop benches opened the loop inside the core and read S_az by device name, which an
+       extracted, flat core does not allow.
+     - medium
+     - core brings out oo and oa, joined at the top level, as the loop's break point. The
+       device-name probe moved to the bench ``ron_az`` in the schematic configuration.
+     - ``loop_hold``, ``loop_autozero`` and ``noise`` on the extracted core. The row ``ron_az`` in
+       ``signoff/mobsca_schematic.toml``.
+   * - 16
+     - At ss_hot the hold phase settled with a time constant near 100 ns, and larger capacitors
+       for case 12 would slow it further.
+     - medium
+     - A 22-unit tail, and the bias made stiff enough that vbp settles within the phase.
+     - ``settling`` holds a hold phase 1 us longer and prints the difference of the two gain
+       errors. The row ``settling``, within 0.05 %.

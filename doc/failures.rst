@@ -158,3 +158,191 @@ Clock generator tested on lumped loads
 The clock generator's own bench first loaded its outputs with fixed capacitors. It now drives the
 switch network itself, with estimated wires. At ss_hot the gaps are 7.2 ns and 7.4 ns and p1e
 leads p1 by 3.4 ns.
+
+Autozero switch leaking into x at ff, 125 C and 1.62 V
+-------------------------------------------------------
+
+With the fifth corner (ff_hot) the gain error after the step to 50 mV was -0.97 % and
+``memory_50`` 0.053 %. S_az was a transmission gate, and its LVT PMOS half is off by only
+0.27 V when oa sits at 1.35 V in the hold phase, so it leaked into x for the whole phase. x sits
+at 0.35 V, where a PMOS half does not conduct anyway, so S_az became an NMOS switch alone. The
+same corner then gave -0.16 % (``gain`` at ff_hot, schematic). The ``linearity`` bench and its
+row ``inl`` now cover this case.
+
+Noise margin before drawing
+---------------------------
+
+The first cut had 1152 uV at ff_cold and 125 C, 4 % under the limit before any wire was drawn.
+The per-device contributions put three quarters of the autozero-phase power in the second stage,
+the mirror and Rz, whose noise on x goes as kT C_x / Cf squared. So Cf was grown against C_x:
+Cin and Cf became 30 and 3 units. The attempts, each at ff_cold and 125 C on the schematic
+(``noise``, ``loop_autozero``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise (uV)
+     - Autozero margin, ff_cold (deg)
+     - Side effect
+   * - array 30:3, S_az NMOS only
+     - 946
+     - 59.3
+     - the autozero loop falls under 60 deg
+   * - and Rz from l = 8 to 10, 12, 14
+     - 982, 1034, 1096
+     - 63.8, 62.9, 57.0
+     - Rz's zero raises the crossover and the noise band
+   * - and Cc 12.8 pF (seven 30 um units), Rz l = 10
+     - 952
+     - 70.2
+     - gain error at ss_hot -0.46 %, about 0.2 % of it unsettled
+   * - and a second stage of 12 units, Rz l = 10
+     - 1056
+     - 65.0
+     - ``memory_50`` 0.066 % at ff_hot
+   * - kept on the schematic: Cc 11.9 pF, Rz l = 8, tail 22 and second stage 12 units,
+       mirror w = 100
+     - 1016
+     - 64.1
+     - power 0.81 mW at tt
+
+The OTA was balanced again on the extracted core (below). The final design has 1021 uV on the
+schematic, 5 % under 1080 uV and 15 % under the limit, and 1045 uV on the extracted core.
+
+Hold phase short of settled at ss_hot
+-------------------------------------
+
+With the 30:3 array and an 18-unit tail, the end of the hold phase at ss_hot lay 0.16 % from
+the value the same phase reaches 1 us later (``settling``), with a time constant near 150 ns.
+A 22-unit tail brought it to -0.04 %.
+
+OTA offset over 10 mV at ff, 125 C and 1.62 V
+----------------------------------------------
+
+The 22-unit tail raised the mirror's current density and so d1, which left the input pair about
+0.24 V across it at ff_hot. The pair's imbalance then gave the OTA more than 10 mV of offset, and
+the hold-phase benches stopped on their operating-point check. The mirror was widened in step
+with the tail (w = 80 to 100), which puts d1 back where it was.
+
+Bias line kicked by every output step
+-------------------------------------
+
+At ff_hot the output drifted by 0.33 % of gain through a hold phase held 3 us long, and
+``memory_50`` was 0.11 %. vbp rose about 1.6 mV at each output step, through the second-stage
+source's gate-drain capacitance, and took microseconds to recover through the single-unit bias
+diode against about 60 pF of current-source gates. The OTA's offset follows its bias current at
+that corner, so x moved 0.14 mV through the phase. An ideal 50 pF from vbp to vdd in a trial
+halved the kick but slowed the recovery (0.19 % left). The bias diode became three units wide, at
+three times the current, so vbp recovers within 0.5 us, and ``memory_50`` fell to 0.017 % or less
+at every corner on the schematic. On the extracted core, with the wider second-stage source
+below, ``settling`` at ff_hot was 0.077 % again. With vbp held by an ideal 1 uF in a trial it was
+-0.008 %, so the bias line was still the cause. Four units gave 0.036 % and five 0.015 %. We kept
+four, with the resistor trimmed (l = 7.9) so that the unit current at ss_cold stays where it was,
+because the slow corners' settling follows it closely. Supply power at tt is 0.90 mW.
+
+The same long hold also showed about 0.1 nA of junction leakage out of x at ff and 125 C
+(0.17 mV/us on out at 50 mV of input, with x steady). The ``settling`` bench therefore holds
+the phase 1 us longer, over ten time constants, rather than 3 us.
+
+Source of the output shift with supply
+--------------------------------------
+
+About 1 mV of supply shift remained at every corner after the earlier changes. In a trial, both
+copies of the ``supply`` bench had S_az and its dummy driven by the same 1.62 V gate waveforms,
+and the shift fell from 1.0 to 1.26 mV to between 0.02 and 0.2 mV. So the charge of S_az, which
+follows its gate swing and so the supply, was not taken back by the half-size dummy. S_az leaves
+about three quarters of its channel charge on x, because oa is the low-impedance side. A dummy of
+three quarters of S_az's width leaves 0.12 mV or less at every corner, where a full-size dummy
+gave -1.1 mV.
+
+Metal 3 too near the array's bottom plates
+------------------------------------------
+
+The first drawn core ran the vss shield under x (metal 3) into the array's edge column. Metal 3
+must keep 1.2 um from a MIM bottom plate and 1.34 um from its top plate, whatever its net, and
+both DRC decks found it. The shield now stops 1.3 um short of the array and is tied to vss by its
+own riser in the gap.
+
+Cuts 5 nm too long
+------------------
+
+A via stack whose rectangle had its centre between grid points gave cuts of 0.155 um, which DRC
+refused. kit.cut_array now snaps the start of each array, which keeps every enclosure, because an
+off-grid centre always leaves at least 5 nm of slack.
+
+Coupling from x to oa inside S_az
+---------------------------------
+
+The extracted core has 0.50 fF from x to oa, against 0.2 fF allowed for all coupling from x to
+the nets that move in the hold phase. Nearly all of it lies inside S_az, between its x and oa
+stripes across the gate. Full-length metal-1 stripes gave 1.0 fF in a one-device extraction, and
+short metal pieces at opposite ends of the fingers brought it to 0.43 fF there and 0.50 fF in the
+core. What is left is the local interconnect over the contacts, whose length beside oa is the
+device width for any finger count. The gain cost is 0.08 % (0.5 fF against 0.6 pF of Cf), and it
+stays on the open list.
+
+Memory through S5 on the extracted core
+---------------------------------------
+
+The first run on the extracted core gave 0.22 % of ``memory_50`` and 0.12 % of ``memory_100`` at
+ff_cold, against 0.02 % on the schematic. The first hold phase after any input change ended 1.1 mV
+away from the later ones, although vbp and x were the same at the end of each phase. Two trials
+on the extracted deck each removed it: the ADC switch never closing (0.013 %), and the core's
+wiring capacitors stripped (0.0035 %). S5 opens a few nanoseconds after clk falls and leaves its
+own charge on out, which then sits 0.1 V above or 0.19 V below the ADC's held sample, depending on
+the level. The ADC switch closes on the rise of clk, about 1.5 ns before S_az opens, and out snaps
+back. Through 4.8 fF from out to oa (S5's own stripes and the wiring) that step reached x while
+S_az still joined oa to x. A 500 fF hold capacitor on out, tried in the deck, only brought
+``memory_50`` to 0.026 % and left ``memory_100`` at 0.10 %, because the ADC's first closing after
+power-up does the same. S5 became a T: two gates in series, with their middle held at vref
+through phase 1. The coupling from out to oa fell to 0.16 fF, and ``memory_100`` and
+``memory_50`` became 0.015 % and 0.042 % or less at every corner. Each half of S5 is 1.5 times
+the old S5, so the pair stays at 425 ohm or less at ss, 125 C and 1.62 V.
+
+Settling against margin on the extracted core
+---------------------------------------------
+
+On the extracted core, Magic counts about 4.5 % more Miller capacitance than the MIM model (the
+plates' fringe), and C_x grows from 6.25 pF to 6.66 pF. The hold phase at the slow corners and the
+autozero loop at ff_cold then pulled against each other: every change that settles the slow
+corners faster raises the crossover at ff_cold. The variants below were drawn, extracted and run
+(``loop_autozero`` at ff_cold, ``settling`` at the three tightest corners), each with the bias of
+four units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail, second stage (units), Rz length, Cc
+     - Margin, ff_cold (deg)
+     - Settling, ss_hot / ss_cold / ff_hot (%)
+   * - 22, 14, l = 7, 11.9 pF
+     - 64.3
+     - -0.056 / -0.052 / 0.036
+   * - 22, 16, l = 7, 11.9 pF
+     - 65.3
+     - -0.052 / -0.053 / 0.046
+   * - 24, 16, l = 7, 11.9 pF
+     - 62.6
+     - -0.019 / -0.027 / 0.047
+   * - 24, 14, l = 7, 11.9 pF
+     - 62.1
+     - -0.025 / -0.025 / 0.037
+   * - 24, 14, l = 6, 11.9 pF
+     - 60.6
+     - -0.020 / -0.017 / 0.038
+   * - 22, 14, l = 7, 10.9 pF
+     - 60.6
+     - -0.017 / -0.022 / 0.034
+   * - 22, 14, l = 7, 11.4 pF
+     - 62.4
+     - -0.033 / -0.030 / 0.035
+   * - 23, 16, l = 7, 11.9 pF
+     - 63.9
+     - -0.034 / -0.037 / 0.048
+   * - kept: 23, 14, l = 7, 11.9 pF
+     - 63.2
+     - -0.039 / -0.033 / 0.038
+
+The 24-unit tails would also have taken supply power at tt to about 0.95 mW. The kept design
+leaves 3.2 deg over the limit at ff_cold and at least 22 % margin on the settling row.

@@ -84,8 +84,10 @@ def cut_array(cell, cut, x0, y0, x1, y1, inset):
     rows = max(1, int((height - size) / pitch + 1e-9) + 1)
     if width < size - 1e-9 or height < size - 1e-9:
         raise ValueError(f"no room for one {cut} cut in {x0, y0, x1, y1}")
-    start_x = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
-    start_y = (y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2
+    # Starts are snapped, because a centre between grid points would give cuts 5 nm too long. A
+    # centre off the grid always leaves at least 5 nm of slack, so the enclosure still holds.
+    start_x = snap((x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2)
+    start_y = snap((y0 + y1) / 2 - ((rows - 1) * pitch + size) / 2)
     for column in range(columns):
         for row in range(rows):
             x = start_x + column * pitch

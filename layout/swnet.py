@@ -1,0 +1,256 @@
+"""Switch network of the mobsca core: transmission gates S1 to S5, the autozero switch and its dummy."""
+
+import gdstk
+
+import kit
+
+# kind, total width, length, fingers
+SIZES = {
+    "s1n": ("nfet_01v8", 8, 0.15, 2),
+    "s1p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s2n": ("nfet_01v8", 8, 0.15, 2),
+    "s2p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s3n": ("nfet_01v8", 4, 0.15, 1),
+    "s3p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s4n": ("nfet_01v8", 4, 0.15, 1),
+    "s4p": ("pfet_01v8_lvt", 12, 0.35, 2),
+    "s5n": ("nfet_01v8", 6, 0.15, 1),
+    "s5p": ("pfet_01v8_lvt", 36, 0.35, 6),
+    "s6n": ("nfet_01v8", 6, 0.15, 1),
+    "s6p": ("pfet_01v8_lvt", 36, 0.35, 6),
+    "s7n": ("nfet_01v8", 1, 0.15, 1),
+    "s7p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "azn": ("nfet_01v8", 6, 0.15, 2),
+    "dmn": ("nfet_01v8", 4.5, 0.15, 1),
+}
+
+# transmission gates: outer stripe net, inner stripe net, NMOS clock, PMOS clock
+SWITCHES = {
+    "s1": ("bot", "inp", "p1", "p1b"),
+    "s2": ("bot", "inn", "p2", "p2b"),
+    "s3": ("y", "vref", "p1", "p1b"),
+    "s4": ("y", "oa", "p2", "p2b"),
+    "s5": ("mid", "oa", "p2", "p2b"),
+    "s6": ("mid", "out", "p2", "p2b"),
+    "s7": ("mid", "vref", "p1", "p1b"),
+}
+
+# S_az gets only short metal-1 pieces, x at the bottom of its fingers and oa at the top, because
+# full-length stripes on both sides of x add about 0.6 fF from x to oa.
+OPTIONS = {"azn": {"viasrc": "+10", "viadrn": "-10"}}
+AUTOZERO_CLOCKS = {"azn": "p1e", "dmn": "p1eb"}
+
+ORDER = ["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p", "azn", "dmn"]
+TOP_PINS = ["inp", "inn", "vref", "out"]
+LANES = ["oa", "y", "bot", "mid", "vref"]
+EDGE_LANES = ["y", "bot"]
+
+# The l=0.15 generator puts every other gate contact above the fingers. Those are brought round
+# the device in metal 1, on this side (+1 right, -1 left).
+RETURN_SIDE = {"s1n": 1, "s2n": 1, "azn": -1}
+
+# spacing across the row
+GAP = 0.7
+RETURN_ROOM = 0.5
+MARGIN = 0.5
+
+# heights from the bottom edge
+BUSES = {"p1": 0.7, "p1b": 1.5, "p2": 2.3, "p2b": 3.1}
+SHIELD = (3.8, 6.1)
+XBAND = (4.65, 5.25)
+GATE_Y = 6.6
+ROW = 8.0
+LOWER = (ROW, ROW + 0.37)
+UPPER = (ROW + 0.51, ROW + 0.88)
+
+GATE_WIDTH = 0.23
+VERTICAL = 0.37
+LANE_WIDTH = 0.4
+
+
+def shifted(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def place_row(library, cell):
+    """Place every device with its stripe bottoms on ROW and return their outlines and shapes."""
+    row = {}
+    cursor = MARGIN
+    for name in ORDER:
+        kind, width, length, fingers = SIZES[name]
+        device = kit.device(library, kind, w=width / fingers, l=length, nf=fingers, guard=1, topc=0, botc=1,
+                            **OPTIONS.get(name, {}))
+        metal = kit.shapes(device, kit.MET1)
+        diffusion = kit.shapes(device, kit.DIFF)[0]
+        stripes = [box for box in metal if box[3] > diffusion[1] and box[1] < diffusion[3]]
+        (x0, _), (x1, _) = device.bounding_box()
+        side = RETURN_SIDE.get(name, 0)
+        dx = cursor - x0 + (RETURN_ROOM if side < 0 else 0)
+        dy = ROW - diffusion[1]
+        kit.place(cell, device, dx, dy)
+        taps = kit.shapes(device, kit.TAP)
+        row[name] = {
+            "nmos": kind.startswith("nfet"),
+            "stripes": [shifted(box, dx, dy) for box in stripes],
+            "bottom_pads": [shifted(box, dx, dy) for box in metal if box[3] < diffusion[1]],
+            "top_pads": [shifted(box, dx, dy) for box in metal if box[1] > diffusion[3]],
+            "ring_bottom": shifted(min(taps, key=lambda box: box[1]), dx, dy),
+            "ring_top": shifted(max(taps, key=lambda box: box[3]), dx, dy),
+            "side": side,
+        }
+        cursor = x1 + dx + GAP + (RETURN_ROOM if side > 0 else 0)
+    return row, cursor - GAP + MARGIN
+
+
+def gate(cell, device):
+    """Join a device's gate contacts in metal 1 and drop to metal 2 at GATE_Y; return the via's x."""
+    pads = device["bottom_pads"]
+    x0, y0, x1, y1 = min(pad[0] for pad in pads), pads[0][1], max(pad[2] for pad in pads), pads[0][3]
+    kit.rect(cell, kit.MET1, x0, y0, x1, y1)
+    middle = (x0 + x1) / 2
+    via_x = middle
+    if device["top_pads"]:
+        ring = device["ring_top"]
+        top = device["top_pads"][0]
+        over = device["ring_top"][3] + 0.25
+        via_x = ring[2] + 0.3 if device["side"] > 0 else ring[0] - 0.3
+        pad_x = (top[0] + top[2]) / 2
+        kit.wire(cell, kit.MET1, [(pad_x, (top[1] + top[3]) / 2), (pad_x, over), (via_x, over),
+                                  (via_x, GATE_Y), (middle, GATE_Y), (middle, (y0 + y1) / 2)], GATE_WIDTH)
+    else:
+        kit.wire(cell, kit.MET1, [(middle, (y0 + y1) / 2), (middle, GATE_Y)], GATE_WIDTH)
+    kit.via_stack(cell, kit.MET1, kit.MET2, via_x - 0.16, GATE_Y - 0.16, via_x + 0.16, GATE_Y + 0.16)
+    return via_x
+
+
+def body(cell, device, rail_y):
+    """Tie an NMOS ring down to the vss shield, or a PMOS ring up to the vdd rail."""
+    if device["nmos"]:
+        ring = device["ring_bottom"]
+        x0 = ring[2] - 0.29 if device["side"] < 0 else ring[0]
+        y = (ring[1] + ring[3]) / 2
+        kit.via_stack(cell, kit.LI, kit.MET1, x0, ring[1], x0 + 0.29, ring[3])
+        kit.rect(cell, kit.MET1, x0, y, x0 + 0.29, SHIELD[1] - 0.3)
+        kit.via_stack(cell, kit.MET1, kit.MET3, x0 - 0.04, SHIELD[1] - 0.4, x0 + 0.33, SHIELD[1] - 0.03)
+    else:
+        ring = device["ring_top"]
+        x0 = ring[2] - 0.29
+        kit.via_stack(cell, kit.LI, kit.MET1, x0, ring[1], x0 + 0.29, ring[3])
+        kit.rect(cell, kit.MET1, x0, (ring[1] + ring[3]) / 2, x0 + 0.29, rail_y)
+
+
+def strap(cell, stripes, span):
+    """Join stripes of one net with a metal-2 strap across span (y0, y1)."""
+    for box in stripes:
+        kit.via_stack(cell, kit.MET1, kit.MET2, box[0], span[0] + 0.025, box[2], span[1] - 0.025)
+    kit.rect(cell, kit.MET2, stripes[0][0], span[0], stripes[-1][2], span[1])
+
+
+def riser(cell, stripe, span, top):
+    """A metal-3 vertical from a strap over one stripe up to top; return its centre x."""
+    x = (stripe[0] + stripe[2]) / 2
+    kit.via_stack(cell, kit.MET2, kit.MET3, x - VERTICAL / 2, span[0], x + VERTICAL / 2, span[1])
+    kit.rect(cell, kit.MET3, x - VERTICAL / 2, span[0], x + VERTICAL / 2, top)
+    return x
+
+
+def switches(cell, row, lanes, top):
+    """Strap each transmission gate and raise its two nets; return the risers by net."""
+    risers = {}
+    for name, (outer, inner, _, _) in SWITCHES.items():
+        stripes = row[name + "n"]["stripes"] + row[name + "p"]["stripes"]
+        nets = [outer if index % 2 == 0 else inner for index in range(len(row[name + "n"]["stripes"]))]
+        nets += [outer if index % 2 == 0 else inner for index in range(len(row[name + "p"]["stripes"]))]
+        lower = [box for box, net in zip(stripes, nets) if net == outer]
+        upper = [box for box, net in zip(stripes, nets) if net == inner]
+        strap(cell, lower, LOWER)
+        strap(cell, upper, UPPER)
+        for net, boxes, span in ((outer, lower[:1], LOWER), (inner, upper[-1:], UPPER)):
+            end = top if net in TOP_PINS else lanes[net] + LANE_WIDTH / 2
+            risers.setdefault(net, []).append(riser(cell, boxes[0], span, end))
+    return risers
+
+
+def autozero(cell, row, lanes, risers):
+    """S_az with x on its inner stripe, the dummy beside it, and both taken down to the x band in metal 4."""
+    outer_left, inner, outer_right = row["azn"]["stripes"]
+    span = (outer_left[3] - 0.37, outer_left[3])
+    strap(cell, [outer_left, outer_right], span)
+    risers["oa"].append(riser(cell, outer_right, span, lanes["oa"] + LANE_WIDTH / 2))
+
+    # The dummy comes down over its right stripe, clear of its own gate drop.
+    dummy = row["dmn"]["stripes"]
+    for x0, x1, down in ((inner[0], inner[2], inner), (dummy[0][0], dummy[-1][2], dummy[-1])):
+        kit.via_stack(cell, kit.MET1, kit.MET4, x0, ROW, x1, ROW + 0.38)
+        middle = (down[0] + down[2]) / 2
+        kit.rect(cell, kit.MET3, middle - 0.19, ROW - 0.3, middle + 0.19, ROW + 0.38)
+        kit.rect(cell, kit.MET4, middle - 0.2, XBAND[0], middle + 0.2, ROW + 0.38)
+
+
+def draw(library):
+    cell = gdstk.Cell("swnet")
+    library.add(cell)
+    row, width = place_row(library, cell)
+
+    # heights above the row
+    row_top = max(device["ring_top"][3] + (0.4 if device["top_pads"] else 0) for device in row.values())
+    base = kit.snap(row_top + 0.6)
+    lanes = {net: base + 0.2 + 0.8 * index for index, net in enumerate(LANES)}
+    rail = (base + 2.4, base + 3.2)
+    height = rail[1]
+
+    # gates and bodies
+    clocks = {}
+    for name, device in row.items():
+        if name in AUTOZERO_CLOCKS:
+            clock = AUTOZERO_CLOCKS[name]
+        else:
+            clock = SWITCHES[name[:2]][2 if device["nmos"] else 3]
+        clocks.setdefault(clock, []).append(gate(cell, device))
+        body(cell, device, rail[0] + 0.1)
+
+    # sources and drains
+    risers = switches(cell, row, lanes, height)
+    autozero(cell, row, lanes, risers)
+
+    # lanes to the left and right edges
+    for net, y in lanes.items():
+        x0 = 0 if net in EDGE_LANES else min(risers[net]) - VERTICAL / 2
+        kit.rect(cell, kit.MET2, x0, y - LANE_WIDTH / 2, max(risers[net]) + VERTICAL / 2, y + LANE_WIDTH / 2)
+        for x in risers[net]:
+            kit.via_stack(cell, kit.MET2, kit.MET3, x - VERTICAL / 2, y - LANE_WIDTH / 2, x + VERTICAL / 2, y + LANE_WIDTH / 2)
+    oa_y = lanes["oa"]
+    kit.rect(cell, kit.MET3, max(risers["oa"]), oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2)
+
+    # clock buses and drops
+    pins = {}
+    for clock, xs in clocks.items():
+        bus = BUSES.get(clock)
+        for index, x in enumerate(xs):
+            end = 0 if index == 0 or bus is None else bus - 0.2
+            kit.rect(cell, kit.MET2, x - 0.1, end, x + 0.1, GATE_Y)
+            if bus is not None:
+                kit.via_stack(cell, kit.MET2, kit.MET3, x - 0.185, bus - 0.2, x + 0.185, bus + 0.2)
+        if bus is not None:
+            kit.rect(cell, kit.MET3, min(xs) - 0.185, bus - 0.2, max(xs) + 0.185, bus + 0.2)
+        pins[clock] = [(kit.MET2, (xs[0] - 0.1, 0, xs[0] + 0.1, 0.3))]
+
+    # x band over its vss shield, and the vdd rail
+    kit.rect(cell, kit.MET3, 0, SHIELD[0], width, SHIELD[1])
+    kit.rect(cell, kit.MET4, 0, XBAND[0], width, XBAND[1])
+    kit.rect(cell, kit.MET1, 0, rail[0], width, rail[1])
+
+    # edge pins
+    edge = 0.5
+    pins["x"] = [(kit.MET4, (0, XBAND[0], edge, XBAND[1])), (kit.MET4, (width - edge, XBAND[0], width, XBAND[1]))]
+    pins["vss"] = [(kit.MET3, (0, SHIELD[0], edge, SHIELD[1])), (kit.MET3, (width - edge, SHIELD[0], width, SHIELD[1]))]
+    pins["vdd"] = [(kit.MET1, (0, rail[0], edge, rail[1])), (kit.MET1, (width - edge, rail[0], width, rail[1]))]
+    for net in ("bot", "y"):
+        y = lanes[net]
+        pins[net] = [(kit.MET2, (0, y - LANE_WIDTH / 2, edge, y + LANE_WIDTH / 2))]
+    pins["oa"] = [(kit.MET3, (width - edge, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
+    for net in TOP_PINS:
+        x = risers[net][0]
+        pins[net] = [(kit.MET3, (x - VERTICAL / 2, height - edge, x + VERTICAL / 2, height))]
+    return cell, {net: [(layer, tuple(kit.snap(value) for value in box)) for layer, box in rects]
+                  for net, rects in pins.items()}
