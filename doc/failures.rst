@@ -239,7 +239,8 @@ at every corner on the schematic. On the extracted core, with the wider second-s
 below, ``settling`` at ff_hot was 0.077 % again. With vbp held by an ideal 1 uF in a trial it was
 -0.008 %, so the bias line was still the cause. Four units gave 0.036 % and five 0.015 %. We kept
 four, with the resistor trimmed (l = 7.9) so that the unit current at ss_cold stays where it was,
-because the slow corners' settling follows it closely. Supply power at tt is 0.90 mW.
+because the slow corners' settling follows it closely. Supply power at tt is 0.92 mW with the
+final OTA.
 
 The same long hold also showed about 0.1 nA of junction leakage out of x at ff and 125 C
 (0.17 mV/us on out at 50 mV of input, with x steady). The ``settling`` bench therefore holds
@@ -296,8 +297,8 @@ back. Through 4.8 fF from out to oa (S5's own stripes and the wiring) that step 
 S_az still joined oa to x. A 500 fF hold capacitor on out, tried in the deck, only brought
 ``memory_50`` to 0.026 % and left ``memory_100`` at 0.10 %, because the ADC's first closing after
 power-up does the same. S5 became a T: two gates in series, with their middle held at vref
-through phase 1. The coupling from out to oa fell to 0.16 fF, and ``memory_100`` and
-``memory_50`` became 0.015 % and 0.042 % or less at every corner. Each half of S5 is 1.5 times
+through phase 1. The coupling from out to oa fell to 0.16 fF, and with the final OTA ``memory_100`` and
+``memory_50`` are 0.012 % and 0.048 % or less at every corner. Each half of S5 is 1.5 times
 the old S5, so the pair stays at 425 ohm or less at ss, 125 C and 1.62 V.
 
 Settling against margin on the extracted core

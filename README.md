@@ -12,7 +12,7 @@ vref + (Cin/Cf)(inp - inn). S5 joins oa to out in the hold phase only.
 
 ```
          S1 (p1)
- inp ──────o/o──┐             Cin (20 units)
+ inp ──────o/o──┐             Cin (30 units)
                 ├── bot ──────┤├──────┐
  inn ──────o/o──┘                     │
          S2 (p2)                      x ──────────── vm (-) ┐
@@ -25,39 +25,50 @@ vref + (Cin/Cf)(inp - inn). S5 joins oa to out in the hold phase only.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was made by
-`signoff run signoff/mobsca.toml`, the run that CI makes on every landing. The worst value over the
-corners that the row names is given. Noise is an estimate from .noise in each clock phase, because
+The core (OTA, switch network and capacitor array) is drawn as one cell and judged on its
+extracted layout, with the bias and the clock generator as schematics. The extracted figures come
+from `signoff run signoff/mobsca.toml`, the run that CI makes on every landing. The schematic
+figures come from the same rows with the core's schematic, `signoff run signoff/mobsca.toml -D
+core_layout=`. Each cell gives the worst value over the five corners (tt, ss_hot, ff_cold, ss_cold
+and ff_hot) and where it occurs. Noise is an estimate from .noise in each clock phase, because
 ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.17 % | tt |
-| gain error, every corner | within 1 % | -0.27 % | ss_hot |
-| output noise at 125 C | at most 1200 uV | 1152 uV | ff_cold |
-| input-referred offset, 3 sigma of 20 samples | within 2 mV | 0.038 mV | tt |
-| phase margin, hold loop | at least 60 deg | 89.9 deg | ss_cold |
-| phase margin, autozero loop | at least 60 deg | 64.8 deg | ff_cold |
-| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 1.71 mV | ff_cold, -40 C |
-| supply power | at most 1 mW | 0.58 mW | tt |
-| bias start-up ratio, ramps 100 ns to 1 ms | 0.95 to 1.05 | 0.99999 | ss_hot |
-| model noise against transistors | within 20 % | not built | |
+| gain error, typical | within 0.5 % | -0.19 % | -0.29 % |
+| gain error, every corner | within 1 % | -0.32 % (ff_hot) | -0.41 % (ff_hot) |
+| output noise at 125 C | at most 1200 uV | 1021 uV (ff_cold) | 1045 uV (ff_cold) |
+| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.21 mV (tt) | -0.22 mV (tt) |
+| phase margin, hold loop | at least 60 deg | 91.0 deg (ss_cold) | 90.7 deg (ss_cold) |
+| phase margin, autozero loop | at least 60 deg | 65.0 deg (ff_cold) | 63.2 deg (ff_cold) |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 0.18 mV (ff_cold, 125 C) | 0.16 mV (ss_hot, -40 C) |
+| supply power | at most 1 mW | 0.92 mW (tt) | 0.92 mW (tt) |
+| bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 or more | 0.99998 or more |
+| model noise against transistors | within 20 % | not built | not built |
 
-The stretch goals are 0.3 % of gain error (met, -0.17 % at tt) and 800 uV of noise (missed). The
-project's own rows hold the plan's budgets and the review cases:
+The stretch goals are 0.3 % of gain error (met: -0.29 % at tt on the extracted core) and 800 uV
+of noise (missed). The core's own configuration, `signoff run signoff/core.toml`, checks its DRC
+(KLayout and Magic), LVS and extraction and holds its hold-phase margin to 60 deg with the switches
+held by DC gate levels (90.7 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on
+the schematic too (1021 uV) and the autozero switch's resistance (294 ohm at ss_hot, at most
+400 ohm). The project's own rows hold the plan's budgets and the review cases:
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.023 % | ss_hot |
-| memory, cycles 1 and 4 at 50 mV | within 0.05 % | 0.031 % | ss_hot |
-| S_az on-resistance | at most 400 ohm | 294 ohm | ss_hot |
-| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 65.8 dB (missed) | ss_hot, 1.4 V |
-| OTA gain, typical | at least 80 dB | 70.7 dB (missed) | tt, 1.4 V |
-| non-overlap gaps | 2 ns to 10 ns | 2.59 ns to 7.38 ns | ff_cold, ss_hot |
-| lead of p1e over p1 | at least 1 ns | 1.34 ns | ff_cold |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.026 mV | ss_hot |
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.007 % | 0.012 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.005 % | 0.048 % (ff_cold) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.004 % | 0.012 % (ff_hot) |
+| end of hold phase against 1 us later | within 0.05 % | -0.029 % (ss_hot) | -0.039 % (ss_hot) |
+| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.53 fF (missed) |
+| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 60.0 dB (ff_hot, missed) | OTA schematic only |
+| OTA gain, typical | at least 80 dB | 70.6 dB (missed) | OTA schematic only |
+| non-overlap gaps | 2 ns to 10 ns | 2.60 ns to 7.38 ns | 2.60 ns to 7.38 ns |
+| lead of p1e over p1 | at least 1 ns | 1.34 ns (ff_cold) | 1.34 ns (ff_cold) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.017 mV | 0.024 mV |
 
-Every open item and its reason is listed in signoff/pending, which CI prints.
+Every open item and its reason is listed in signoff/pending, which CI prints. There is no
+synthesised logic, because the clock generator is built from transistors, so the project has no
+RTL flow.
 
 ## Ports
 
@@ -79,27 +90,49 @@ connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV to
 
 | Block | File | Content |
 |---|---|---|
-| ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11 pF Miller capacitor with a poly nulling resistor |
-| bias | cells/bias.spice | beta-multiplier reference with a poly resistor and a start-up that turns itself off |
-| swnet | cells/swnet.spice | transmission gates S1 to S5 and S_az, with a half-size dummy on x |
-| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF, Cin = 20 and Cf = 2 |
+| ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
+| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, and the NMOS autozero switch S_az with a three-quarter-size dummy on x |
+| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF, Cin = 30 and Cf = 3 |
+| core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo) and the switch side (oa) as separate ports |
+| bias | cells/bias.spice | beta-multiplier reference of four diode units with a poly resistor, and a start-up that turns itself off |
 | clkgen | cells/clkgen.spice | cross-coupled NOR non-overlap generator with delay chains and drivers |
-| mobsca | cells/mobsca.spice | the top level joining the five blocks |
+| mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen, with oo and oa on one net |
 
 Devices were sized from gm/ID and inverter delay tables that tables/ builds with ngspice sweeps of
-the kit's devices at the four corners (`make tables`). tables/summary.csv is a small extract of
-them, written by tables/summary.py.
+the kit's devices at the four first corners (`make tables`). tables/summary.csv is a small extract
+of them, written by tables/summary.py.
+
+## Layout
+
+`make layout` draws the core into build/gds/core.gds with the gdstk scripts in layout/. Magic's
+own generators draw the kit devices (transistors, MIM units and the poly resistor), and
+layout/kit.py places them and draws contact stacks, wires and labels. Each block has its own
+script (caparray.py, swnet.py, ota.py), and core.py places the three and wires them. The array is
+common-centroid with Cf's three units in the middle row and a ring of dummy units tied to vss. The
+input pair and the mirror are drawn ABBA with dummy fingers. x runs alone on metal 4, over a vss
+shield, from the array through the switch network to the OTA's input.
+
+![drawn core](doc/core_layout.png)
+
+doc/core_layout.png is written by layout/plot.py from the drawn core (run it with $PYTHON_EXE,
+which has KLayout's Python module).
 
 ## Getting started
 
-The project needs ngspice, the sky130A PDK under PDK_ROOT, Python 3 and `signoff`, the sign-off
-command installed on the design machines. Only a run whose last line reads SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Magic, netgen, KLayout, the sky130A PDK under PDK_ROOT, Python 3 and
+`signoff`, the sign-off command installed on the design machines. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make demo    # the whole amplifier's transient at tt, with its printed figures
+    make demo    # the core drawn, and the whole amplifier's transient at tt with its printed figures
     make test    # the Python tests, signoff run on every configuration, then the open items
 
-`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner. The benches are in benches/,
-each a plain ngspice deck that prints "name = number" lines. doc/design_review.rst holds the
-faults found in the plan and the runs that cover them, and doc/failures.rst the design failures
-met on the way.
+`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
+shortest benches at the crossings outside the sign-off corners (doc/crossings.rst). The benches
+are in benches/, each a plain ngspice deck that prints "name = number" lines, except x_coupling,
+a short script that reads the extracted core. Two planted faults check that the checks catch a
+slip: one Cf unit left off x in the drawn array (LVS must fail) and Cf drawn and netlisted as
+four units (the typical gain row must fail). Each is a patch in tests/cases/.
+
+The design notes are in doc/: design_review.rst holds the faults found in the plan and in the
+first cut with the runs that cover them, noise_budget.rst the noise budget, crossings.rst the
+crossing runs, and failures.rst the design failures met on the way.
