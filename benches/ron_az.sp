@@ -23,8 +23,9 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 op
 
-* a probe by device name, so this bench runs on the schematic of core only
-let ron_az = 1 / @m.xdut.xcore.xsw.xazn.msky130_fd_pr__nfet_01v8[gds]
+* probes by device name, so this bench runs on the schematic of core only
+* The path from x to oa is S_az and the gate from m to oa in series.
+let ron_az = 1 / @m.xdut.xcore.xsw.xazn.msky130_fd_pr__nfet_01v8[gds] + 1 / (@m.xdut.xcore.xsw.xaz2n.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcore.xsw.xaz2p.msky130_fd_pr__pfet_01v8_lvt[gds])
 let v_x = v(xdut.xcore.x)
 print ron_az v_x
 .endc

@@ -26,21 +26,21 @@ xm2 d2 vp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=
 xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
 xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
 
-* second stage, 14 units, about 150 uA
+* second stage, 15 units, about 160 uA
 * xm6 runs at about a sixth of the mirror's current density, so d2 sits near 0.45 V rather than
 * 0.63 V at ff and 125 C. That gives xm2 the drain headroom it lacked there at 1.62 V, where the
 * first-stage gain collapsed. The systematic offset rises to about 9 mV there, which autozero removes.
-xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=420 l=2 nf=42 ad=60.9 as=63.8 pd=432 ps=453
+xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=450 l=2 nf=45 ad=63.8 as=66.7 pd=453 ps=474
 
-* 14 units, stacked like the tail
-xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=896 l=2 nf=56 ad=130 as=135 pd=912 ps=945
-xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=896 l=2 nf=56 ad=130 as=135 pd=912 ps=945
+* 15 units, stacked like the tail
+xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=144 pd=977 ps=1010
+xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=144 pd=977 ps=1010
 
 * Miller capacitor, about 11.9 pF of MIM, set by the noise budget
 * Six units of 30 um (the largest unit that the kit's generator draws) and one of 21.5 um.
 * 10.9 pF left too little margin in the autozero loop at ff_cold, and 12.8 pF cost 0.2 % of
-* settling at ss_hot. Rz (l=7) and the second stage were swept on the extracted core for 64 deg
-* in that loop with the hold phase settled to 0.04 % at ss_hot.
+* settling at ss_hot. Rz (l=7), the tail and the second stage were swept on the extracted core
+* for 63 deg in that loop with the hold phase settled to 0.045 % at every corner.
 xrz d2 cz vss sky130_fd_pr__res_high_po w=2.85 l=7
 xcc1 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30

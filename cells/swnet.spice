@@ -34,11 +34,23 @@ xs5bp mid p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.
 xs5sn mid p1 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs5sp mid p1b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* S_az x to oa, early phase 1
-* NMOS only, sized for 0.4 kohm at ss_hot with x at 0.35 V. A PMOS half would leak into x through
+* S_az x to m, early phase 1
+* NMOS only, sized for 0.3 kohm at ss_hot with x at 0.35 V. A PMOS half would leak into x through
 * the hold phase at ff, 125 C and 1.62 V, where it is off by only 0.27 V with oa at 1.35 V.
 * x sits on the shared inner drain.
-xazn x p1e oa vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xazn x p1e m vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* m to oa, phase 1, five times S_az, so the pair stays under 0.4 kohm at ss_hot
+* With S_az alone, its own contacts put 0.5 fF between x and oa, which swings in the hold phase.
+* m is held at vref through the hold phase instead, so x sees no moving node across S_az and S_az
+* has almost no voltage across it. This gate opens on p1, after S_az, so oa still takes S_az's
+* channel charge on its side as before.
+xaz2n m p1 oa vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.9
+xaz2p m p1b oa vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* m to vref, phase 2
+xazsn m p2 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xazsp m p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy on x, driven in antiphase to take back the channel charge
 * Three quarters of S_az, because S_az leaves about three quarters of its channel charge on x

@@ -66,8 +66,8 @@ that covers the case.
      - medium
      - At most 0.2 fF of such coupling. x is routed alone and shielded.
      - ``x_coupling`` reads the capacitors from x to oa, oo, y and out in the extracted core
-       (row ``x_coupling``, at most 0.2 fF beyond Cf's own share). The array's wiring adds
-       0.006 fF. S_az's own stripes add 0.50 fF, which is open.
+       (row ``x_coupling``, at most 0.2 fF beyond Cf's own share). S_az is a T, so x faces a
+       node held at vref in the hold phase rather than oa (0.08 fF in all).
    * - 8
      - The core was to be drawn and extracted block by block and joined by ideal nodes, so the
        wires between ota, swnet and caparray, where x runs beside oa, y and bot, would be in no

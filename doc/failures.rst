@@ -280,8 +280,14 @@ the nets that move in the hold phase. Nearly all of it lies inside S_az, between
 stripes across the gate. Full-length metal-1 stripes gave 1.0 fF in a one-device extraction, and
 short metal pieces at opposite ends of the fingers brought it to 0.43 fF there and 0.50 fF in the
 core. What is left is the local interconnect over the contacts, whose length beside oa is the
-device width for any finger count. The gain cost is 0.08 % (0.5 fF against 0.6 pF of Cf), and it
-stays on the open list.
+device width for any finger count, and the width is set by the autozero loop's resistance.
+S_az then became a T: S_az itself from x to a middle node m, a gate five times as wide from m to
+oa on p1, and a small gate that holds m at vref through the hold phase. The wide gate opens after
+S_az, so S_az's channel charge still splits as before and the dummy needs no change. In the hold
+phase x now faces only m, which does not move, and the coupling to the moving nets fell to
+0.08 fF. S_az also has almost no voltage across it in that phase. The path from x to oa is
+348 ohm at ss_hot (``ron_az``), and the autozero loop lost 0.7 deg at ff_cold, which the second
+stage's 15th unit gave back (next entry).
 
 Memory through S5 on the extracted core
 ---------------------------------------
@@ -341,9 +347,16 @@ four units:
    * - 23, 16, l = 7, 11.9 pF
      - 63.9
      - -0.034 / -0.037 / 0.048
-   * - kept: 23, 14, l = 7, 11.9 pF
+   * - 23, 14, l = 7, 11.9 pF
      - 63.2
      - -0.039 / -0.033 / 0.038
+   * - 23, 14, l = 7, 11.9 pF, S_az as a T
+     - 62.5
+     - -0.037 / -0.034 / 0.038
+   * - kept: 23, 15, l = 7, 11.9 pF, S_az as a T
+     - 63.1
+     - -0.035 / -0.038 / 0.043
 
-The 24-unit tails would also have taken supply power at tt to about 0.95 mW. The kept design
-leaves 3.2 deg over the limit at ff_cold and at least 22 % margin on the settling row.
+The 24-unit tails would also have taken supply power at tt to about 0.95 mW or more. The kept
+design leaves 3.1 deg over the limit at ff_cold and 14 % margin on the settling row, at
+0.94 mW of supply power at tt.

@@ -8,9 +8,9 @@ from kit import MET1, MET2, MET3, MET4, NWELL
 # sizes of cells/ota.spice: total width of one device, length, finger width
 PAIR = dict(w=200, l=1, finger=10)                 # xm1, xm2
 MIRROR = dict(w=105, l=4, finger=13.125)           # xm3, xm4
-SECOND = dict(w=420, l=2, finger=10)               # xm6
+SECOND = dict(w=450, l=2, finger=10)               # xm6
 TAIL = dict(w=1472, l=2, finger=16, piece=46)      # xmt over xmu, fingers of one stacked piece
-SOURCE = dict(w=896, l=2, finger=16, piece=56)     # xm7 over xm8
+SOURCE = dict(w=960, l=2, finger=16, piece=60)     # xm7 over xm8
 RZ_LENGTH = 7
 CC_UNITS = [30] * 6 + [21.5]
 

@@ -20,6 +20,10 @@ SIZES = {
     "s6p": ("pfet_01v8_lvt", 36, 0.35, 6),
     "s7n": ("nfet_01v8", 1, 0.15, 1),
     "s7p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s8n": ("nfet_01v8", 30, 0.15, 6),
+    "s8p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s9n": ("nfet_01v8", 1, 0.15, 1),
+    "s9p": ("pfet_01v8_lvt", 1, 0.35, 1),
     "azn": ("nfet_01v8", 6, 0.15, 2),
     "dmn": ("nfet_01v8", 4.5, 0.15, 1),
 }
@@ -33,21 +37,23 @@ SWITCHES = {
     "s5": ("mid", "oa", "p2", "p2b"),
     "s6": ("mid", "out", "p2", "p2b"),
     "s7": ("mid", "vref", "p1", "p1b"),
+    "s8": ("m", "oa", "p1", "p1b"),
+    "s9": ("m", "vref", "p2", "p2b"),
 }
 
-# S_az gets only short metal-1 pieces, x at the bottom of its fingers and oa at the top, because
-# full-length stripes on both sides of x add about 0.6 fF from x to oa.
+# S_az gets only short metal-1 pieces, x at the bottom of its fingers and m at the top, because
+# full-length stripes on both sides of x add about 0.6 fF between them.
 OPTIONS = {"azn": {"viasrc": "+10", "viadrn": "-10"}}
 AUTOZERO_CLOCKS = {"azn": "p1e", "dmn": "p1eb"}
 
-ORDER = ["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p", "azn", "dmn"]
+ORDER = ["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"]
 TOP_PINS = ["inp", "inn", "vref", "out"]
-LANES = ["oa", "y", "bot", "mid", "vref"]
+LANES = ["oa", "y", "bot", "mid", "vref", "m"]
 EDGE_LANES = ["y", "bot"]
 
 # The l=0.15 generator puts every other gate contact above the fingers. Those are brought round
 # the device in metal 1, on this side (+1 right, -1 left).
-RETURN_SIDE = {"s1n": 1, "s2n": 1, "azn": -1}
+RETURN_SIDE = {"s1n": 1, "s2n": 1, "s8n": 1, "azn": -1}
 
 # spacing across the row
 GAP = 0.7
@@ -112,6 +118,7 @@ def gate(cell, device):
     if device["top_pads"]:
         ring = device["ring_top"]
         top = device["top_pads"][0]
+        kit.rect(cell, kit.MET1, top[0], top[1], device["top_pads"][-1][2], top[3])
         over = device["ring_top"][3] + 0.25
         via_x = ring[2] + 0.3 if device["side"] > 0 else ring[0] - 0.3
         pad_x = (top[0] + top[2]) / 2
@@ -176,7 +183,7 @@ def autozero(cell, row, lanes, risers):
     outer_left, inner, outer_right = row["azn"]["stripes"]
     span = (outer_left[3] - 0.37, outer_left[3])
     strap(cell, [outer_left, outer_right], span)
-    risers["oa"].append(riser(cell, outer_right, span, lanes["oa"] + LANE_WIDTH / 2))
+    risers["m"].append(riser(cell, outer_right, span, lanes["m"] + LANE_WIDTH / 2))
 
     # The dummy comes down over its right stripe, clear of its own gate drop.
     dummy = row["dmn"]["stripes"]
@@ -220,7 +227,7 @@ def draw(library):
         for x in risers[net]:
             kit.via_stack(cell, kit.MET2, kit.MET3, x - VERTICAL / 2, y - LANE_WIDTH / 2, x + VERTICAL / 2, y + LANE_WIDTH / 2)
     oa_y = lanes["oa"]
-    kit.rect(cell, kit.MET3, max(risers["oa"]), oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2)
+    kit.rect(cell, kit.MET2, max(risers["oa"]), oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2)
 
     # clock buses and drops
     pins = {}
@@ -248,7 +255,7 @@ def draw(library):
     for net in ("bot", "y"):
         y = lanes[net]
         pins[net] = [(kit.MET2, (0, y - LANE_WIDTH / 2, edge, y + LANE_WIDTH / 2))]
-    pins["oa"] = [(kit.MET3, (width - edge, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
+    pins["oa"] = [(kit.MET2, (width - edge, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
     for net in TOP_PINS:
         x = risers[net][0]
         pins[net] = [(kit.MET3, (x - VERTICAL / 2, height - edge, x + VERTICAL / 2, height))]
