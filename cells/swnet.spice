@@ -55,7 +55,7 @@ xazsp m p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29
 * dummy on x, driven in antiphase to take back the channel charge
 * Three quarters of S_az, because S_az leaves about three quarters of its channel charge on x
 * (oa is the low-impedance side). A half-size dummy left 1.0 mV to 1.3 mV of output shift over
-* the supply range and a full-size one -1.1 mV; this one leaves 0.12 mV or less.
+* the supply range and a full-size one -1.1 mV; this one leaves 0.33 mV or less.
 xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 .ends swnet

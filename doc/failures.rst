@@ -207,8 +207,8 @@ Cin and Cf became 30 and 3 units. The attempts, each at ff_cold and 125 C on the
      - 64.1
      - power 0.81 mW at tt
 
-The OTA was balanced again on the extracted core (below). The final design has 1021 uV on the
-schematic, 5 % under 1080 uV and 15 % under the limit, and 1045 uV on the extracted core.
+The OTA was balanced again on the extracted core (below). The final design has 1027 uV on the
+schematic, 5 % under 1080 uV and 14 % under the limit, and 1054 uV on the extracted core.
 
 Hold phase short of settled at ss_hot
 -------------------------------------
@@ -239,7 +239,7 @@ at every corner on the schematic. On the extracted core, with the wider second-s
 below, ``settling`` at ff_hot was 0.077 % again. With vbp held by an ideal 1 uF in a trial it was
 -0.008 %, so the bias line was still the cause. Four units gave 0.036 % and five 0.015 %. We kept
 four, with the resistor trimmed (l = 7.9) so that the unit current at ss_cold stays where it was,
-because the slow corners' settling follows it closely. Supply power at tt is 0.92 mW with the
+because the slow corners' settling follows it closely. Supply power at tt is 0.94 mW with the
 final OTA.
 
 The same long hold also showed about 0.1 nA of junction leakage out of x at ff and 125 C
@@ -254,8 +254,9 @@ copies of the ``supply`` bench had S_az and its dummy driven by the same 1.62 V 
 and the shift fell from 1.0 to 1.26 mV to between 0.02 and 0.2 mV. So the charge of S_az, which
 follows its gate swing and so the supply, was not taken back by the half-size dummy. S_az leaves
 about three quarters of its channel charge on x, because oa is the low-impedance side. A dummy of
-three quarters of S_az's width leaves 0.12 mV or less at every corner, where a full-size dummy
-gave -1.1 mV.
+three quarters of S_az's width left 0.12 mV or less at every corner in that trial, where a
+full-size dummy gave -1.1 mV. With the final design the shift is 0.33 mV or less, schematic and
+extracted.
 
 Metal 3 too near the array's bottom plates
 ------------------------------------------
@@ -303,8 +304,8 @@ back. Through 4.8 fF from out to oa (S5's own stripes and the wiring) that step 
 S_az still joined oa to x. A 500 fF hold capacitor on out, tried in the deck, only brought
 ``memory_50`` to 0.026 % and left ``memory_100`` at 0.10 %, because the ADC's first closing after
 power-up does the same. S5 became a T: two gates in series, with their middle held at vref
-through phase 1. The coupling from out to oa fell to 0.16 fF, and with the final OTA ``memory_100`` and
-``memory_50`` are 0.012 % and 0.048 % or less at every corner. Each half of S5 is 1.5 times
+through phase 1. The coupling from out to oa fell to 0.16 fF, and with the final design ``memory_100`` and
+``memory_50`` are 0.012 % and 0.043 % or less at every corner. Each half of S5 is 1.5 times
 the old S5, so the pair stays at 425 ohm or less at ss, 125 C and 1.62 V.
 
 Settling against margin on the extracted core

@@ -40,7 +40,7 @@ The figures below come from a scratch copy of the ``noise`` bench that keeps eve
 integrated contribution (``noise ... 1`` with ``setplot noise2``), run on the schematic at ff_cold
 and 125 C and read with the noise-contribution script of the design tools. The bench itself,
 ``signoff sim signoff/mobsca_schematic.toml noise --corner ff_cold``, gave the same totals:
-991 uV in the autozero phase, 247 uV in the hold phase and 1021 uV in all. Each line is the root
+997 uV in the autozero phase, 248 uV in the hold phase and 1027 uV in all. Each line is the root
 of the group's share of its phase's power.
 
 .. list-table::
@@ -52,45 +52,45 @@ of the group's share of its phase's power.
      - Hold phase (uV)
    * - second stage
      - xm6, xm7, xm8
-     - 604
-     - 145
+     - 601
+     - 147
    * - mirror
      - xm3, xm4
-     - 509
+     - 516
      - 131
    * - input pair
      - xm1, xm2
-     - 384
+     - 389
      - 107
    * - nulling resistor
      - Rz
-     - 327
-     - 56
+     - 325
+     - 55
    * - switches
      - S_az, S1 and the rest of swnet
-     - 191
-     - 41
+     - 202
+     - 39
    * - tail
      - xmt, xmu
-     - 180
+     - 181
      - 33
    * - source resistors
      - inp and vref, 100 ohm each
-     - 174
+     - 176
      - 42
    * - bias and the rest
      -
-     - 70
-     - 61
+     - 77
+     - 62
    * - phase total
      -
-     - 991
-     - 247
+     - 997
+     - 248
 
 The flicker terms (the .1overf parts) are each 0.1 % of the autozero phase's power or less in
 this band, so they are left in "the rest". The limit is 1200 uV, and we keep 10 % margin on the
 schematic (1080 uV), because the drawn core adds capacitance on x and oa. The extracted core gives
-1045 uV at the same corner (``noise`` in ``signoff/mobsca.toml``), with C_x at 6.66 pF against
-6.25 pF on the schematic. The stretch goal of 800 uV would need about 40 % less noise power, most
+1054 uV at the same corner (``noise`` in ``signoff/mobsca.toml``), with C_x at 6.74 pF against
+6.32 pF on the schematic. The stretch goal of 800 uV would need about 40 % less noise power, most
 of it from the second stage and the mirror, for example a larger Cf against C_x at the cost of
 area and settling. No attempt at it was made in this step, and it stays open.

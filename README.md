@@ -29,42 +29,43 @@ The core (OTA, switch network and capacitor array) is drawn as one cell and judg
 extracted layout, with the bias and the clock generator as schematics. The extracted figures come
 from `signoff run signoff/mobsca.toml`, the run that CI makes on every landing. The schematic
 figures come from the same rows with the core's schematic, `signoff run signoff/mobsca.toml -D
-core_layout=`. Each cell gives the worst value over the five corners (tt, ss_hot, ff_cold, ss_cold
-and ff_hot) and where it occurs. Noise is an estimate from .noise in each clock phase, because
-ngspice has no periodic noise analysis.
+core_layout=`. That run ends in SIGNOFF FAIL, because x_coupling reads the extracted core and
+can't be measured on a schematic. Each cell gives the worst value over the five corners (tt,
+ss_hot, ff_cold, ss_cold and ff_hot) and where it occurs. Noise is an estimate from .noise in each
+clock phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.19 % | -0.29 % |
-| gain error, every corner | within 1 % | -0.32 % (ff_hot) | -0.41 % (ff_hot) |
-| output noise at 125 C | at most 1200 uV | 1021 uV (ff_cold) | 1045 uV (ff_cold) |
-| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.21 mV (tt) | -0.22 mV (tt) |
-| phase margin, hold loop | at least 60 deg | 91.0 deg (ss_cold) | 90.7 deg (ss_cold) |
-| phase margin, autozero loop | at least 60 deg | 65.0 deg (ff_cold) | 63.2 deg (ff_cold) |
-| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 0.18 mV (ff_cold, 125 C) | 0.16 mV (ss_hot, -40 C) |
-| supply power | at most 1 mW | 0.92 mW (tt) | 0.92 mW (tt) |
+| gain error, typical | within 0.5 % | -0.19 % | -0.21 % |
+| gain error, every corner | within 1 % | -0.31 % (ff_hot) | -0.32 % (ff_hot) |
+| output noise at 125 C | at most 1200 uV | 1027 uV (ff_cold) | 1054 uV (ff_cold) |
+| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.20 mV (tt) | -0.19 mV (tt) |
+| phase margin, hold loop | at least 60 deg | 91.2 deg (ss_cold) | 90.9 deg (ff_hot) |
+| phase margin, autozero loop | at least 60 deg | 65.0 deg (ff_cold) | 63.1 deg (ff_cold) |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 0.33 mV (ff_cold, 125 C) | 0.32 mV (ss_hot, -40 C) |
+| supply power | at most 1 mW | 0.94 mW (tt) | 0.94 mW (tt) |
 | bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 or more | 0.99998 or more |
 | model noise against transistors | within 20 % | not built | not built |
 
-The stretch goals are 0.3 % of gain error (met: -0.29 % at tt on the extracted core) and 800 uV
+The stretch goals are 0.3 % of gain error (met: -0.21 % at tt on the extracted core) and 800 uV
 of noise (missed). The core's own configuration, `signoff run signoff/core.toml`, checks its DRC
 (KLayout and Magic), LVS and extraction and holds its hold-phase margin to 60 deg with the switches
-held by DC gate levels (90.7 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on
-the schematic too (1021 uV) and the autozero switch's resistance (294 ohm at ss_hot, at most
-400 ohm). The project's own rows hold the plan's budgets and the review cases:
+held by DC gate levels (90.9 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on
+the schematic too (1027 uV) and the resistance of the autozero path from x to oa (348 ohm at
+ss_hot, at most 400 ohm). The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
 | memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.007 % | 0.012 % (ff_cold) |
-| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.005 % | 0.048 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.006 % | 0.043 % (ff_cold) |
 | integral nonlinearity, five levels | within 0.05 % of span | 0.004 % | 0.012 % (ff_hot) |
-| end of hold phase against 1 us later | within 0.05 % | -0.029 % (ss_hot) | -0.039 % (ss_hot) |
-| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.53 fF (missed) |
+| end of hold phase against 1 us later | within 0.05 % | -0.028 % (ss_hot) | 0.043 % (ff_hot) |
+| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.082 fF |
 | OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 60.0 dB (ff_hot, missed) | OTA schematic only |
 | OTA gain, typical | at least 80 dB | 70.6 dB (missed) | OTA schematic only |
-| non-overlap gaps | 2 ns to 10 ns | 2.60 ns to 7.38 ns | 2.60 ns to 7.38 ns |
-| lead of p1e over p1 | at least 1 ns | 1.34 ns (ff_cold) | 1.34 ns (ff_cold) |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.017 mV | 0.024 mV |
+| non-overlap gaps | 2 ns to 10 ns | 2.60 ns to 7.45 ns | 2.60 ns to 7.45 ns |
+| lead of p1e over p1 | at least 1 ns | 1.38 ns (ff_cold) | 1.38 ns (ff_cold) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.014 mV | 0.031 mV |
 
 Every open item and its reason is listed in signoff/pending, which CI prints. There is no
 synthesised logic, because the clock generator is built from transistors, so the project has no
@@ -91,7 +92,7 @@ connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV to
 | Block | File | Content |
 |---|---|---|
 | ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
-| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, and the NMOS autozero switch S_az with a three-quarter-size dummy on x |
+| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, and the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase |
 | caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF, Cin = 30 and Cf = 3 |
 | core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo) and the switch side (oa) as separate ports |
 | bias | cells/bias.spice | beta-multiplier reference of four diode units with a poly resistor, and a start-up that turns itself off |
