@@ -16,7 +16,6 @@ from kit import MET1, MET2, MET3, MET4  # noqa: E402
 
 GAP_SWITCHES = 8.6        # caparray to swnet, room for bot and y
 GAP_OTA = 12.1            # swnet to ota, room for vref and vdd
-WIRE = 0.4
 
 
 def moved(rects, dx, dy):
@@ -46,7 +45,7 @@ def draw(library):
     kit.place(core, array_cell, 0, 0)
     kit.place(core, switch_cell, switch_dx, switch_dy)
     kit.place(core, amplifier_cell, amplifier_dx, amplifier_dy)
-    array = {net: moved(rects, 0, 0) for net, rects in array_pins.items()}
+    array = array_pins
     switches = {net: moved(rects, switch_dx, switch_dy) for net, rects in switch_pins.items()}
     amplifier = {net: moved(rects, amplifier_dx, amplifier_dy) for net, rects in amplifier_pins.items()}
 

@@ -15,8 +15,6 @@ GRID = 0.005
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -27,9 +25,6 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-BOUNDARY = (235, 4)
 
 # label (text) datatypes of the routing layers
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
@@ -48,9 +43,8 @@ CUT_RULES = {
     VIA3: (0.20, 0.20, 0.09, 0.065),
 }
 
-# least width and spacing of each routing layer
+# least width of each routing layer
 WIDTH = {LI: 0.17, MET1: 0.14, MET2: 0.14, MET3: 0.30, MET4: 0.30}
-SPACING = {LI: 0.17, MET1: 0.14, MET2: 0.14, MET3: 0.30, MET4: 0.30}
 
 
 def snap(value):
@@ -188,8 +182,8 @@ def shapes(cell, layer):
     return sorted(boxes)
 
 
-def place(parent, cell, x, y, rotation=0, x_reflection=False):
+def place(parent, cell, x, y):
     """Place a cell with its origin at (x, y)."""
-    reference = gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection)
+    reference = gdstk.Reference(cell, (snap(x), snap(y)))
     parent.add(reference)
     return reference
