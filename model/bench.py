@@ -1,0 +1,536 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters from ngspice at one corner, the model's noise and the transistors'."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import mobsca  # noqa: E402
+from model.netlist import NetlistError, find_roles, flatten, value  # noqa: E402
+from model.params import ParameterError, Params  # noqa: E402
+
+NOISE_DECK = ROOT / "benches" / "noise.sp"
+OPEN_TOP = ROOT / "benches" / "mobsca_open.spice"
+PHASES = {"autozero": "xaz", "hold": "xhold"}
+REPLICA_GROUPS = {
+    "in": ("pair_ref", None),
+    "load": ("mirror_d2", None),
+    "second": ("second", None),
+    "source": ("source", "source_top"),
+    "tail": ("tail", "tail_top"),
+}
+MOS_PARAMETERS = ("gm", "gds", "gmbs", "id", "cgg", "cgd", "cdg", "cdd", "css", "capbd", "capbs")
+A0_LEVELS = (0.30, 0.55, 0.85, 1.10, 1.40)
+TIMEOUT_S = 1800
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# decks and runs
+
+SPICEINIT = ["set ngbehavior=hsa", "set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+
+
+def run(work, name, deck):
+    """Run one deck in the bench's folder and return what it printed as name = number."""
+    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "could not find" in line.lower()]
+    if result.returncode != 0 or errors:
+        shown = "\n".join((errors or log.splitlines())[-10:])
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log:\n{shown}")
+    printed = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([\w.@\[\]()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    return printed
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file with one point, such as a noise summary."""
+    text = Path(path).read_text().splitlines()
+    try:
+        start = text.index("Variables:")
+        values = text.index("Values:")
+    except ValueError:
+        raise BenchError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1].lower() for line in text[start + 1:values]]
+    numbers = []
+    for line in text[values + 1:]:
+        fields = line.split()
+        if fields:
+            numbers.append(float(fields[-1]))
+    if len(numbers) != len(names):
+        raise BenchError(f"{path}: {len(numbers)} values for {len(names)} vectors")
+    return dict(zip(names, numbers))
+
+
+def circuit(header, netlist):
+    """The noise bench's two copies of the amplifier, on the netlist that signoff gives."""
+    top = [line for line in OPEN_TOP.read_text().splitlines() if not line.lower().startswith(".include")]
+    bench, control = [], []
+    inside = False
+    for line in NOISE_DECK.read_text().splitlines()[1:]:
+        lowered = line.strip().lower()
+        if lowered.startswith(".control"):
+            inside = True
+        if inside:
+            control.append(line)
+        elif lowered.startswith(".include") or lowered == ".end":
+            continue
+        elif lowered.startswith(".param"):
+            # the corner's supply comes from the header
+            kept = [word for word in line.split()[1:] if not word.lower().startswith("vdd=")]
+            if kept:
+                bench.append(" ".join([".param", *kept]))
+        else:
+            bench.append(line)
+        if lowered.startswith(".endc"):
+            inside = False
+    lines = [f".include {header}", f".include {netlist}", *top, *bench]
+    return lines, control
+
+
+class Probes:
+    """Numbered let/print lines, so any ngspice expression comes back under a plain name."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.names = {}
+        self.lines = []
+
+    def add(self, key, expression):
+        name = f"{self.prefix}{len(self.names)}"
+        self.names[key] = name
+        self.lines += [f"let {name} = {expression}", f"print {name}"]
+
+    def read(self, printed):
+        missing = [key for key, name in self.names.items() if name not in printed]
+        if missing:
+            raise BenchError(f"ngspice printed no value for {missing[0]} (and {len(missing) - 1} more)")
+        return {key: printed[name] for key, name in self.names.items()}
+
+
+def mos_probe(copy, device, parameter):
+    return f"@m.{copy}.xcore.{device.path}.m{device.model}[{parameter}]"
+
+
+BENCH_PORTS = ("inp", "inn", "vref", "out", "oo", "oa")
+CLOCK_PORTS = ("vbp", "p1", "p1b", "p1e", "p1eb", "p2", "p2b")
+
+
+def node(copy, net):
+    """The ngspice voltage of a core net in one of the noise bench's two copies."""
+    number = 1 if copy == PHASES["autozero"] else 2
+    if net == "vdd":
+        return "v(vdd)"
+    if net in ("vss", "0"):
+        return "0"
+    if net in BENCH_PORTS:
+        return f"v({net}{number})"
+    if net in CLOCK_PORTS:
+        return f"v({copy}.{net})"
+    return f"v({copy}.xcore.{net})"
+
+
+# deck A: the noise bench itself, with the operating point of every device in the core
+
+def operating_point(work, header, netlist, roles, devices):
+    lines, control = circuit(header, netlist)
+    probes = Probes("mq")
+    nets = sorted({net for device in devices if device.is_mos for net in device.nets} - {"vdd", "vss", "0"})
+    probes.add("vdd", "v(vdd)")
+    for phase, copy in PHASES.items():
+        for net in nets:
+            probes.add((phase, "v", net), node(copy, net))
+        for device in devices:
+            if device.is_mos:
+                for parameter in MOS_PARAMETERS:
+                    probes.add((phase, device.path, parameter), mos_probe(copy, device, parameter))
+        for device in roles.group("rz"):
+            probes.add((phase, "rz"), f"@r.{copy}.xcore.{device.primitive}.rbody[resistance]"
+                                      f" + @r.{copy}.xcore.{device.primitive}.rhead[resistance]")
+        for group in ("cc", "cin", "cf"):
+            for device in roles.group(group):
+                probes.add((phase, device.path, "c"), f"@c.{copy}.xcore.{device.path}.c1[capacitance]")
+    probes.add(("hold", "adc", "c"), "@c.xadcc2.c1[capacitance]")
+    for suffix, model in (("n2", "nfet_01v8"), ("p2", "pfet_01v8_lvt")):
+        for parameter in ("gds", "cdd", "capbd"):
+            probes.add(("hold", f"adc{suffix}", parameter), f"@m.xadc{suffix}.msky130_fd_pr__{model}[{parameter}]")
+    for source in ("rref1", "rinp1"):
+        probes.add(("source", source), f"@{source}[resistance]")
+    probes.add(("autozero", "vref"), "v(vref1)")
+
+    out = []
+    for line in control:
+        lowered = line.strip().lower()
+        if lowered.startswith("noise "):
+            line = line + " 1"
+        out.append(line)
+        if lowered == "op":
+            out += probes.lines
+        if lowered.startswith("print noise_autozero_uv"):
+            out += ["set filetype=ascii", "write contributions_autozero.raw all"]
+        if lowered.startswith("print noise_hold_uv"):
+            out += ["write contributions_hold.raw all"]
+    deck = ["mobsca model: operating point and transistor noise", *lines, *out, ".end"]
+    printed = run(work, "operating_point", "\n".join(deck) + "\n")
+    for name in ("noise_uv", "noise_autozero_uv", "noise_hold_uv", "c_x_pf"):
+        if name not in printed:
+            raise BenchError(f"the noise estimate printed no {name}")
+    return printed, probes.read(printed)
+
+
+# the transistor estimate, device by device, in the model's groups
+
+TRANSISTOR_GROUPS = {
+    "first stage": ("pair_x", "pair_ref", "mirror_d1", "mirror_d2", "tail", "tail_top"),
+    "second stage": ("second", "source", "source_top"),
+    "rz": ("rz",),
+}
+BENCH_SOURCES = ("rref", "rinp", "rinn")
+
+
+def contributions(path, copy, roles, devices):
+    """Each group's share of one phase's integrated noise, from ngspice's device summary."""
+    group_of = {device.primitive: "switches and sources" for device in devices}
+    for group, roles_in_group in TRANSISTOR_GROUPS.items():
+        for role in roles_in_group:
+            for device in roles.group(role):
+                group_of[device.primitive] = group
+    power = {"first stage": 0.0, "second stage": 0.0, "rz": 0.0, "switches and sources": 0.0, "rest": 0.0}
+    prefix = f"{copy}.xcore."
+    total = None
+    for name, number in read_raw(path).items():
+        name = name[2:-1] if name.startswith("v(") else name
+        if name == "onoise_total":
+            total = number ** 2
+            continue
+        match = (re.fullmatch(r"onoise_total\.m\.(.+)\.msky130_fd_pr__\w+", name)
+                 or re.fullmatch(r"onoise_total_r\.(.+)\.r(?:body|head)", name)
+                 or re.fullmatch(r"onoise_total_(r[a-z]+\d)", name))
+        if not match:
+            continue
+        instance = match.group(1)
+        if instance.startswith(prefix):
+            group = group_of.get(instance[len(prefix):], "rest")
+        elif instance.startswith(BENCH_SOURCES):
+            group = "switches and sources"
+        else:
+            group = "rest"
+        power[group] += number ** 2
+    if total is None:
+        raise BenchError(f"{path}: no onoise_total")
+    if abs(sum(power.values()) / total - 1) > 0.01:
+        raise BenchError(f"{path}: the devices' shares add up to {sum(power.values()):.4g} V^2, not {total:.4g} V^2")
+    return power
+
+
+# deck B: drain-current noise of one finger of each group, at its own bias
+
+def replicas(work, header, roles, values):
+    lines = ["mobsca model: drain-current noise of one finger of each group", f".include {header}"]
+    control = [".control", "set num_threads=1"]
+    probes = Probes("rq")
+    index = 0
+    plan = {}
+    for phase in PHASES:
+        voltage = lambda net: 0.0 if net in ("vss", "0") else (values["vdd"] if net == "vdd" else values[(phase, "v", net)])
+        for name, (low_group, top_group) in REPLICA_GROUPS.items():
+            index += 1
+            low = roles.group(low_group)[0]
+            drain, source = effective_ends(low, voltage)
+            body = low.nets[3]
+            tag = f"r{index}"
+            gate_v = voltage(low.nets[1])
+            lines.append(f"vg{tag} {tag}g 0 dc {gate_v:.6g} ac 1")
+            lines.append(f"vb{tag} {tag}b 0 {voltage(body):.6g}")
+            lines.append(f"vd{tag} {tag}dd 0 {voltage(drain):.6g}")
+            lines.append(f"vsense{tag} {tag}dd {tag}d 0")
+            lines.append(f"h{tag} {tag}i 0 vsense{tag} 1")
+            if top_group is None:
+                lines.append(f"vs{tag} {tag}s 0 {voltage(source):.6g}")
+                lines.append(replica_line(f"x{tag}", low, f"{tag}d", f"{tag}g", f"{tag}s", f"{tag}b"))
+            else:
+                top = roles.group(top_group)[0]
+                supply = "vdd" if "vdd" in top.ends() else "vss"
+                lines.append(f"vs{tag} {tag}s 0 {voltage(supply):.6g}")
+                top_gate = voltage(top.nets[1])
+                lines.append(f"vt{tag} {tag}tg 0 {top_gate:.6g}")
+                lines.append(replica_line(f"x{tag}", low, f"{tag}d", f"{tag}g", f"{tag}m", f"{tag}b"))
+                scale = width(roles.group(top_group)) / width(roles.group(low_group)) * device_width(low) / device_width(top)
+                lines.append(replica_line(f"x{tag}t", top, f"{tag}m", f"{tag}tg", f"{tag}s", f"{tag}b", scale))
+            # each noise run makes a spectrum plot and a summary plot, numbered in turn
+            spectrum = f"noise{2 * index - 1}.onoise_spectrum"
+            control += [f"noise v({tag}i) vg{tag} dec 1 1e3 1e8",
+                        f"let {tag}lo = {spectrum}[0]^2",
+                        f"let {tag}hi = {spectrum}[length({spectrum}) - 1]^2",
+                        f"print {tag}lo {tag}hi"]
+            probes.add((phase, name, "gm"), f"@m.x{tag}.m{low.model}[gm]")
+            plan[(phase, name)] = (tag, width(roles.group(low_group)) / device_width(low))
+    control[2:2] = ["op", *probes.lines]
+    printed = run(work, "replicas", "\n".join(lines + control + [".endc", ".end"]) + "\n")
+    gms = probes.read(printed)
+    noise = {}
+    for (phase, name), (tag, scale) in plan.items():
+        low_density, high_density = printed.get(f"{tag}lo"), printed.get(f"{tag}hi")
+        if low_density is None or high_density is None:
+            raise BenchError(f"no drain-current noise for the {name} group in the {phase} phase")
+        white, flicker = split_flicker(low_density, high_density, 1e3, 1e8)
+        noise[(phase, name)] = (white / gms[(phase, name, "gm")], flicker * scale)
+    return noise
+
+
+def split_flicker(low_density, high_density, f_low, f_high):
+    """A + K/f through two points: the white density A and the flicker coefficient K."""
+    white = (high_density * f_high - low_density * f_low) / (f_high - f_low)
+    return white, max(0.0, (low_density - white) * f_low)
+
+
+def effective_ends(device, voltage):
+    """Drain and source as the device runs: the NMOS drain is the higher end, the PMOS drain the lower."""
+    a, b = device.nets[0], device.nets[2]
+    higher = voltage(a) >= voltage(b)
+    if device.is_pmos:
+        higher = not higher
+    return (a, b) if higher else (b, a)
+
+
+def replica_line(name, device, drain, gate, source, body, scale=1.0):
+    words = device.line.split()
+    params = [word for word in words[1:] if "=" in word]
+    if scale != 1.0:
+        params = [f"w={device_width(device) * scale:.6g}" if word.lower().startswith("w=") else word for word in params]
+    return " ".join([name, drain, gate, source, body, device.model, *params])
+
+
+def device_width(device):
+    for word in device.line.split():
+        if word.lower().startswith("w="):
+            return value(word[2:])
+    raise NetlistError(f"{device.path} has no width")
+
+
+def width(devices):
+    return sum(device_width(device) for device in devices)
+
+
+# deck C: open-loop gain against output level and the hold loop's time constant
+
+def loop_figures(work, header, netlist):
+    lines, _ = circuit(header, netlist)
+    control = [".control", "set num_threads=1"]
+    for index, level in enumerate(A0_LEVELS):
+        # the hold copy's output sits at x + 10 vin through the bench's open-at-AC path
+        control += [f"alter vdc2 dc = {level - 0.35:.6g}", "op",
+                    f"let level_{index} = v(oa2)", f"print level_{index}",
+                    "ac lin 1 10 10",
+                    f"let a0_{index} = abs(v(oa2) / (v(vref2) - v(xhold.xcore.x)))",
+                    f"print a0_{index}"]
+    control += ["alter vdc2 dc = 0.5", "alter vinp1 ac = 0", "alter vinp2 ac = 0", "alter vinn2 ac = 1",
+                "ac dec 50 1e3 1e9",
+                "let closed = abs(v(oa2)) / abs(v(oa2)[0])",
+                "meas ac f_3db when closed = 0.70710678 fall = 1",
+                "let dc_gain = abs(v(oa2)[0])",
+                "print dc_gain f_3db", ".endc"]
+    deck = ["mobsca model: open-loop gain and the hold loop", *lines, *control, ".end"]
+    printed = run(work, "loop", "\n".join(deck) + "\n")
+    levels, gains = [], []
+    for index in range(len(A0_LEVELS)):
+        levels.append(printed[f"level_{index}"])
+        gains.append(printed[f"a0_{index}"])
+    for name in ("dc_gain", "f_3db"):
+        if name not in printed:
+            raise BenchError(f"the hold loop gave no {name}")
+    return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
+
+
+# parameters from the runs
+
+def gather(roles, devices, values, noise, loop, c_x, temp):
+    """The model's parameters, in its own names, from the three runs."""
+    levels, gains, tau = loop
+    wiring = roles.wiring
+
+    def total(phase, group, parameter):
+        return sum(values[(phase, device.path, parameter)] for device in roles.group(group))
+
+    def resistance(phase, *groups):
+        return sum(1 / sum(values[(phase, device.path, "gds")] for device in roles.group(group)) for group in groups)
+
+    def capacitance(group):
+        return sum(values[("autozero", device.path, "c")] for device in roles.group(group))
+
+    # Wiring beside a capacitor's plates adds to it. Between d2 and the output it is Miller
+    # feedthrough, beside Cc rather than in series with Rz.
+    output = ("oo", "oa")
+    coupled = {"cin": 0.0, "cf": 0.0, "cc": 0.0, "miller": 0.0}
+    pairs = {"cin": [("x", "bot")], "cf": [("x", "y")],
+             "cc": [(roles.nets["cz"], net) for net in output], "miller": [(roles.nets["d2"], net) for net in output]}
+    for a, b, c in wiring:
+        for name, nets in pairs.items():
+            if frozenset((a, b)) in {frozenset(pair) for pair in nets}:
+                coupled[name] += c
+    cin = capacitance("cin") + coupled["cin"]
+    cf = capacitance("cf") + coupled["cf"]
+
+    model_nodes = {"t": {roles.nets["tail"]}, "d1": {roles.nets["d1"]}, "d2": {roles.nets["d2"]},
+                   "o": {"oo", "oa"}, "bot": {"bot"}, "y": {"y"}, "out": {"out", roles.nets["s5"]}}
+
+    inside_ota = {frozenset(pair) for name in ("cc", "miller") for pair in pairs[name]}
+
+    def node_caps(phase):
+        voltage = lambda net: 0.0 if net in ("vss", "0") else (values["vdd"] if net == "vdd" else values[(phase, "v", net)])
+        caps = {name: 0.0 for name in model_nodes}
+        where = {net: name for name, nets in model_nodes.items() for net in nets}
+        for device in devices:
+            if not device.is_mos:
+                continue
+            drain, source = effective_ends(device, voltage)
+            get = lambda parameter: values[(phase, device.path, parameter)]
+            for net, cap in ((device.nets[1], get("cgg")), (drain, get("cdd") + get("capbd")),
+                             (source, get("css") + get("capbs"))):
+                if net in where:
+                    caps[where[net]] += abs(cap)
+        for a, b, c in wiring:
+            if "x" in (a, b) or frozenset((a, b)) in inside_ota:
+                continue
+            for net in (a, b):
+                if net in where:
+                    caps[where[net]] += c
+        return caps
+
+    def ota(phase):
+        tail_gm = total(phase, "tail", "gm")
+        tail_gds, top_gds = total(phase, "tail", "gds"), total(phase, "tail_top", "gds")
+        caps = node_caps(phase)
+        miller = sum(abs(values[(phase, device.path, "cgd")]) for device in roles.group("second"))
+        data = {
+            "gm_in": total(phase, "pair_ref", "gm"), "gds_in": total(phase, "pair_ref", "gds"),
+            "gmbs_in": total(phase, "pair_ref", "gmbs"),
+            # ngspice gives cdg as the drain charge's slope against the gate, negative in saturation
+            "cdg_in": -total(phase, "pair_ref", "cdg"), "cdg_load": -total(phase, "mirror_d2", "cdg"),
+            "cdg_second": -total(phase, "second", "cdg"),
+            "gm_load": total(phase, "mirror_d2", "gm"), "gds_load": total(phase, "mirror_d2", "gds"),
+            "gm_tail": tail_gm,
+            "g_tail": tail_gds * top_gds / (tail_gm + total(phase, "tail", "gmbs") + tail_gds + top_gds),
+            "gm_second": total(phase, "second", "gm"), "gds_second": total(phase, "second", "gds"),
+            "gm_source": total(phase, "source", "gm"), "gds_source": total(phase, "source", "gds"),
+            "c_tail": caps["t"], "c_mirror": caps["d1"], "c_first": caps["d2"] - miller, "c_out": caps["o"],
+            "c_miller": miller + coupled["miller"],
+        }
+        for name in REPLICA_GROUPS:
+            gamma_density, kf = noise[(phase, name)]
+            data[f"gamma_{name}"] = gamma_density / (4 * mobsca.BOLTZMANN * mobsca.kelvin(temp))
+            data[f"kf_{name}"] = kf
+        return data, caps
+
+    autozero_ota, autozero_caps = ota("autozero")
+    hold_ota, hold_caps = ota("hold")
+    adc_caps = sum(values[("hold", f"adc{suffix}", parameter)] for suffix in ("n2", "p2") for parameter in ("cdd", "capbd"))
+    data = {
+        "temp_c": temp,
+        "vref": values[("autozero", "vref")],
+        "cin": cin, "cf": cf, "cx": c_x,
+        "cc": capacitance("cc") + coupled["cc"],
+        "rz": values[("autozero", "rz")],
+        "r_source": values[("source", "rref1")],
+        "ota_offset": values[("autozero", "v", "x")] - values[("autozero", "vref")],
+        "i_tail": abs(total("hold", "tail", "id")),
+        "tau": tau,
+        "autozero": {
+            "ota": autozero_ota,
+            "r_autozero_switch": resistance("autozero", "s_az", "s_az_out"),
+            "r_input_switch": resistance("autozero", "s1"),
+            "r_reference_switch": resistance("autozero", "s3"),
+            "c_bot": autozero_caps["bot"], "c_y": autozero_caps["y"],
+        },
+        "hold": {
+            "ota": hold_ota,
+            "r_input_switch": resistance("hold", "s2"),
+            "r_feedback_switch": resistance("hold", "s4"),
+            "r_output_switch": resistance("hold", "s5_in", "s5_out"),
+            "r_adc_switch": 1 / (values[("hold", "adcn2", "gds")] + values[("hold", "adcp2", "gds")]),
+            "c_bot": hold_caps["bot"], "c_y": hold_caps["y"],
+            "c_pin": hold_caps["out"] + adc_caps,
+            "c_adc": values[("hold", "adc", "c")],
+        },
+        "a0_levels": levels,
+        "a0_values": gains,
+    }
+    return data
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set; the model bench runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        text = netlist.read_text()
+        roles = find_roles(text)
+        devices = flatten(text)[0]
+        printed, values = operating_point(work, header, netlist, roles, devices)
+        if abs(values["vdd"] - vdd) > 1e-3:
+            raise BenchError(f"the deck ran at {values['vdd']} V, not the corner's {vdd} V")
+        noise = replicas(work, header, roles, values)
+        loop = loop_figures(work, header, netlist)
+        data = gather(roles, devices, values, noise, loop, printed["c_x_pf"] * 1e-12, temp)
+        params = Params.from_dict(data)
+        mobsca.check_gain(params)
+        model_uv, terms = mobsca.noise(params)
+        shares = {phase: contributions(work / f"contributions_{phase}.raw", copy, roles, devices)
+                  for phase, copy in PHASES.items()}
+    except (OSError, ValueError, NetlistError, ParameterError, BenchError, mobsca.ConsistencyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    (work / "params.json").write_text(json.dumps(data, indent=1) + "\n")
+    transistor_uv = printed["noise_uv"]
+    for name, power in terms.items():
+        print(f"model_{name.replace(' ', '_')}_uv = {math.sqrt(power) * 1e6:.4g}")
+    for name, microvolts in mobsca.closed_forms(params).items():
+        print(f"closed_form_{re.sub('[^a-z]+', '_', name.lower()).strip('_')}_uv = {microvolts:.4g}")
+    for phase, power in shares.items():
+        for group, share in power.items():
+            print(f"transistor_{phase}_{group.replace(' ', '_')}_uv = {math.sqrt(share) * 1e6:.4g}")
+    print(f"transistor_autozero_uv = {printed['noise_autozero_uv']:.4g}")
+    print(f"transistor_hold_uv = {printed['noise_hold_uv']:.4g}")
+    for phase in PHASES:
+        crossing, margin = mobsca.phase_margin(params, phase)
+        print(f"model_fc_{phase}_mhz = {crossing / 1e6:.4g}")
+        print(f"model_pm_{phase}_deg = {margin:.4g}")
+    print(f"model_gain_error_pct = {mobsca.step_gain_error(params):.4g}")
+    print(f"model_offset_mv = {mobsca.offset(params) * 1e3:.4g}")
+    print(f"model_noise_uv = {model_uv:.4g}")
+    print(f"transistor_noise_uv = {transistor_uv:.4g}")
+    print(f"noise_error_pct = {100 * (model_uv / transistor_uv - 1):.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+"""Block parameters of the model at one corner, read and checked by name."""
+
+import json
+import math
+from dataclasses import dataclass, fields
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(data, path, name, signed=False, zero=False):
+    if name not in data:
+        raise ParameterError(f"parameter {path}{name} is missing")
+    value = data[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"parameter {path}{name} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"parameter {path}{name} is not finite: {value!r}")
+    if not signed and (value < 0 if zero else value <= 0):
+        raise ParameterError(f"parameter {path}{name} must be {'zero or more' if zero else 'above zero'}: {value!r}")
+    return float(value)
+
+
+def _list(data, path, name):
+    if name not in data:
+        raise ParameterError(f"parameter {path}{name} is missing")
+    values = data[name]
+    if not isinstance(values, list) or len(values) < 2:
+        raise ParameterError(f"parameter {path}{name} must be a list of two numbers or more: {values!r}")
+    return [_number({name: value}, path, name) for value in values]
+
+
+def _section(data, path, name):
+    if name not in data:
+        raise ParameterError(f"parameter {path}{name} is missing")
+    if not isinstance(data[name], dict):
+        raise ParameterError(f"parameter {path}{name} is not a table: {data[name]!r}")
+    return data[name]
+
+
+class _Numbers:
+    """A block of positive numbers; those in SIGNED may take either sign, those in ZERO may be 0."""
+
+    SIGNED = ()
+    ZERO = ()
+
+    @classmethod
+    def read(cls, data, path=""):
+        values = {}
+        for field in fields(cls):
+            if field.type is float or field.type == "float":
+                values[field.name] = _number(data, path, field.name, field.name in cls.SIGNED, field.name in cls.ZERO)
+        return values
+
+
+@dataclass(frozen=True)
+class Ota(_Numbers):
+    """One phase's operating point of the OTA: each group's gm, gds, noise and node capacitance."""
+
+    SIGNED = ("cdg_in", "cdg_load", "cdg_second")
+    ZERO = ("kf_in", "kf_load", "kf_tail", "kf_second", "kf_source", "c_miller")
+
+    gm_in: float
+    gds_in: float
+    gmbs_in: float
+    cdg_in: float
+    gamma_in: float
+    kf_in: float
+    gm_load: float
+    gds_load: float
+    cdg_load: float
+    gamma_load: float
+    kf_load: float
+    gm_tail: float
+    g_tail: float
+    gamma_tail: float
+    kf_tail: float
+    gm_second: float
+    gds_second: float
+    cdg_second: float
+    gamma_second: float
+    kf_second: float
+    gm_source: float
+    gds_source: float
+    gamma_source: float
+    kf_source: float
+    c_tail: float
+    c_mirror: float
+    c_first: float
+    c_out: float
+    c_miller: float
+
+    @classmethod
+    def from_dict(cls, data, path):
+        return cls(**cls.read(data, path))
+
+
+@dataclass(frozen=True)
+class Autozero(_Numbers):
+    ota: Ota
+    r_autozero_switch: float
+    r_input_switch: float
+    r_reference_switch: float
+    c_bot: float
+    c_y: float
+
+    @classmethod
+    def from_dict(cls, data, path):
+        return cls(ota=Ota.from_dict(_section(data, path, "ota"), f"{path}ota."), **cls.read(data, path))
+
+
+@dataclass(frozen=True)
+class Hold(_Numbers):
+    ota: Ota
+    r_input_switch: float
+    r_feedback_switch: float
+    r_output_switch: float
+    r_adc_switch: float
+    c_bot: float
+    c_y: float
+    c_pin: float
+    c_adc: float
+
+    @classmethod
+    def from_dict(cls, data, path):
+        return cls(ota=Ota.from_dict(_section(data, path, "ota"), f"{path}ota."), **cls.read(data, path))
+
+
+@dataclass(frozen=True)
+class Params(_Numbers):
+    """Everything the model needs at one corner, in SI units (temperature in degrees C)."""
+
+    SIGNED = ("temp_c", "ota_offset")
+
+    temp_c: float
+    vref: float
+    cin: float
+    cf: float
+    cx: float
+    cc: float
+    rz: float
+    r_source: float
+    ota_offset: float
+    i_tail: float
+    tau: float
+    autozero: Autozero
+    hold: Hold
+    a0_levels: list
+    a0_values: list
+
+    @property
+    def cp(self):
+        return self.cx - self.cin - self.cf
+
+    @property
+    def beta(self):
+        return self.cf / self.cx
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ParameterError(f"parameters must be a table, not {type(data).__name__}")
+        values = cls.read(data)
+        levels = _list(data, "", "a0_levels")
+        gains = _list(data, "", "a0_values")
+        if len(levels) != len(gains):
+            raise ParameterError(f"parameter a0_values has {len(gains)} entries for {len(levels)} a0_levels")
+        if levels != sorted(levels):
+            raise ParameterError("parameter a0_levels must rise")
+        if values["cx"] <= values["cin"] + values["cf"]:
+            raise ParameterError("parameter cx must exceed cin + cf, because C_x also holds the parasitic Cp")
+        return cls(autozero=Autozero.from_dict(_section(data, "", "autozero"), "autozero."),
+                   hold=Hold.from_dict(_section(data, "", "hold"), "hold."),
+                   a0_levels=levels, a0_values=gains, **values)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"parameters are not JSON: {error}") from None
+        return cls.from_dict(data)
