@@ -159,13 +159,20 @@ def operating_point(work, header, netlist, roles, devices):
     probes = Probes("mq")
     nets = sorted({net for device in devices if device.is_mos for net in device.nets} - {"vdd", "vss", "0"})
     probes.add("vdd", "v(vdd)")
+    # Fingers with the same nets and sizes share one operating point, so one of them is probed.
+    # ngspice looks up every @ probe among all devices, which made a probe of each finger of the
+    # extracted core take most of the run.
+    alike = {}
+    for device in devices:
+        if device.is_mos:
+            sizes = tuple(sorted(word.lower() for word in device.line.split()[1:] if "=" in word))
+            alike.setdefault((device.model, device.nets, sizes), []).append(device)
     for phase, copy in PHASES.items():
         for net in nets:
             probes.add((phase, "v", net), node(copy, net))
-        for device in devices:
-            if device.is_mos:
-                for parameter in MOS_PARAMETERS:
-                    probes.add((phase, device.path, parameter), mos_probe(copy, device, parameter))
+        for first, *_ in alike.values():
+            for parameter in MOS_PARAMETERS:
+                probes.add((phase, first.path, parameter), mos_probe(copy, first, parameter))
         for device in roles.group("rz"):
             probes.add((phase, "rz"), f"@r.{copy}.xcore.{device.primitive}.rbody[resistance]"
                                       f" + @r.{copy}.xcore.{device.primitive}.rhead[resistance]")
@@ -197,7 +204,13 @@ def operating_point(work, header, netlist, roles, devices):
     for name in ("noise_uv", "noise_autozero_uv", "noise_hold_uv", "c_x_pf"):
         if name not in printed:
             raise BenchError(f"the noise estimate printed no {name}")
-    return printed, probes.read(printed)
+    values = probes.read(printed)
+    for first, *others in alike.values():
+        for device in others:
+            for phase in PHASES:
+                for parameter in MOS_PARAMETERS:
+                    values[(phase, device.path, parameter)] = values[(phase, first.path, parameter)]
+    return printed, values
 
 
 # the transistor estimate, device by device, in the model's groups

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Long records from the model: SNR and SNDR against input frequency, and a slow ramp."""
+"""Long records from the model (make records): SNR and SNDR against input frequency, and a slow ramp.
+
+The table and the two PNGs that it writes into doc/ are generated.
+"""
 
 import argparse
 import math
@@ -103,7 +106,9 @@ def ramp_record(p, samples=SAMPLES):
     ideal = p.vref + mobsca.GAIN * vin
     slope, intercept = np.polyfit(vin, out, 1)
     inl = (out - (slope * vin + intercept)) * 100
-    return vin, (out - ideal) / (mobsca.GAIN * np.maximum(vin, 1e-3)) * 100, inl
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain_error = (out - ideal) / (mobsca.GAIN * vin) * 100
+    return vin, gain_error, inl
 
 
 def write_table(path, rows_by_corner, sources):
@@ -146,7 +151,9 @@ def plot(path_snr, path_ramp, rows_by_corner, ramps):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.4), dpi=100, sharex=True)
     for corner, (vin, gain_error, inl) in ramps.items():
-        top.plot(vin * 1e3, gain_error, label=corner)
+        # the relative error means little near zero input, where the offset dominates
+        shown = vin >= 5e-3
+        top.plot(vin[shown] * 1e3, gain_error[shown], label=corner)
         bottom.plot(vin * 1e3, inl, label=corner)
     top.set_ylabel("gain error (%)")
     bottom.set_ylabel("deviation from line\n(% of 1 V)")
@@ -183,11 +190,15 @@ def main():
             for row in rows_by_corner[corner]:
                 print(f"{corner} f_in={row['f_in_khz']:.1f} kHz snr={row['snr_db']:.2f} dB "
                       f"sndr={row['sndr_db']:.2f} dB thd={row['thd_db']:.1f} dB")
-            print(f"{corner} noise={noise_uv:.1f} uV ramp_gain_error_max={np.max(np.abs(ramps[corner][1])):.3f} % "
-                  f"ramp_inl_max={np.max(np.abs(ramps[corner][2])):.4f} %")
+            vin, gain_error, inl = ramps[corner]
+            print(f"{corner} noise={noise_uv:.1f} uV ramp_gain_error_max={np.max(np.abs(gain_error[vin >= 5e-3])):.3f} % "
+                  f"ramp_inl_max={np.max(np.abs(inl)):.4f} %")
     except (ParameterError, mobsca.ConsistencyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    lowest = {corner: min(row["sndr_db"] for row in rows) for corner, rows in rows_by_corner.items()}
+    corner, figure = mobsca.worst(lowest, key=lambda sndr: -sndr)
+    print(f"lowest SNDR: {figure:.2f} dB at {corner}")
     write_table(args.table, rows_by_corner, sources)
     plot(args.snr_png, args.ramp_png, rows_by_corner, ramps)
     print(f"wrote {args.table}, {args.snr_png} and {args.ramp_png}")
