@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout crossings pytest signoff test clean
+.PHONY: all setup demo sim tables layout crossings plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -41,6 +41,37 @@ crossings: layout
 	done) & \
 	wait
 	@cat build/crossings.log
+
+# the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
+# Each signoff sim empties its bench's folder, so a bench's corners go in one call.
+PLOTS_CONFIG := signoff/plots/plots.toml
+plots: setup layout
+	@signoff sim $(PLOTS_CONFIG) loop_hold --corner ss_hot,ff_cold -j 1 & hold=$$!; \
+	signoff sim $(PLOTS_CONFIG) loop_autozero --corner ss_hot,ff_cold -j 1 & autozero=$$!; \
+	signoff sim $(PLOTS_CONFIG) model --corner ff_cold --at temp=125 -j 1 & model=$$!; \
+	signoff sim $(PLOTS_CONFIG) cycle --corner ss_hot -j 1 && \
+	signoff sim $(PLOTS_CONFIG) noise_density --corner ff_cold --at temp=125 -j 1; status=$$?; \
+	wait $$hold || status=1; \
+	wait $$autozero || status=1; \
+	wait $$model || status=1; \
+	exit $$status
+	$(PYTHON) doc/plots.py
+
+# the model's long records: SNR and SNDR against input frequency and a slow ramp, with the
+# model's parameters from its bench at every corner; writes doc/records_table.rst and two PNGs
+RECORD_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+records: setup layout
+	signoff sim signoff/mobsca.toml model --out build/records -j 5
+	$(PYTHON) model/records.py $(foreach corner,$(RECORD_CORNERS),$(corner)=build/records/spec/model/$(corner)/params.json)
+
+# the datasheet's generated tables, beside the extracted run that make signoff leaves in
+# build/signoff/mobsca: the same rows on the schematic, and the model at 125 C. The schematic run
+# ends in SIGNOFF FAIL, because x_coupling needs the extracted core, so only its figures are used.
+datasheet: setup layout
+	@test -f build/signoff/mobsca/spec/values.csv || { echo "datasheet: run make signoff first"; exit 1; }
+	-signoff run signoff/mobsca.toml --only spec -D core_layout= --out build/datasheet/schematic
+	signoff sim signoff/mobsca.toml model --corner tt,ss_hot,ff_cold,ff_hot --at temp=125 --out build/datasheet/model_125
+	$(PYTHON) doc/datasheet_tables.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -361,3 +361,28 @@ four units:
 The 24-unit tails would also have taken supply power at tt to about 0.95 mW or more. The kept
 design leaves 3.1 deg over the limit at ff_cold and 14 % margin on the settling row, at
 0.94 mW of supply power at tt.
+
+Model noise 9 % to 13 % under the transistors
+---------------------------------------------
+
+The first model of the two loops put every node's capacitance to ground and modelled each
+transistor by gm, gds and gmbs alone. On the extracted core it read 9 % to 13 % under the
+transistor estimate at the five corners (``model`` bench, scratch configuration), with the first
+stage, the second stage and Rz each 10 % to 15 % low. A current injected at d2 or at the OTA
+output in a scratch copy of the noise bench gave the same ratio, so the sources were right and the
+loop was not. The model's autozero loop had 68 deg of margin at ff_cold against the 63 deg of the
+loop bench, with the magnitude matching to 0.5 dB and the phase lagging more and more above
+10 MHz. The missing lag is the transcapacitance of the long devices: in saturation the drain takes
+a share of the channel charge as the gate moves (BSIM's cdg, -1.4 pF in the second stage and
+-1 pF in the mirror output), so each transconductance falls off above gm/cdg. With cdg in the
+transistor model, and with the extracted wiring between Cc's plates added to Cc rather than to
+ground, the model is within 4 % of the transistors at every corner and its phase margins within
+1 deg of the loop benches.
+
+Planted model fault too small to catch
+--------------------------------------
+
+The model fault first dropped the autozero-phase second stage alone. With the model within 4 %,
+that leaves it 15 % to 21 % under the transistors, so model_noise would have caught it at ff_hot
+only, by 0.7 %. The fault now drops the second stage together with its nulling resistor Rz, as a
+one-stage analysis of the autozero loop would, which reads 22 % to 27 % low at every corner.

@@ -94,3 +94,13 @@ schematic (1080 uV), because the drawn core adds capacitance on x and oa. The ex
 6.32 pF on the schematic. The stretch goal of 800 uV would need about 40 % less noise power, most
 of it from the second stage and the mirror, for example a larger Cf against C_x at the cost of
 area and settling. No attempt at it was made in this step, and it stays open.
+
+The model
+---------
+
+The model in model/mobsca.py carries every term above, with the second stage and Rz in the
+autozero phase, by small-signal networks of the two loops rather than by the closed forms. Its
+bench feeds it the operating point of the very devices whose noise the transistor estimate
+integrates, at the same corner and over the same band, so the two can be held to each other
+(row model_noise, within 20 %). The datasheet (doc/datasheet.rst) gives the model's terms beside
+the transistor groups at 125 C and each corner.

@@ -1,0 +1,276 @@
+mobsca datasheet
+================
+
+mobsca is a gain-of-ten switched-capacitor sense amplifier for the load-current monitor of a
+power-management chip, in SKY130 transistors. It lifts the 0 mV to 100 mV drop of a
+ground-referenced sense resistor to 0.35 V to 1.35 V at 500 kS/s, and removes the OTA's offset by
+autozero in every cycle. It runs from 1.62 V to 1.98 V between -40 C and 125 C and draws under
+1 mW.
+
+Every figure below names its source. "Schematic" and "extracted" figures are transistor
+simulations in ngspice, the first with the core's schematic and the second with its extracted
+layout (capacitance only), with the bias and the clock generator as schematics in both.
+"Model" figures come from the Python model in model/, fed with block parameters that its bench
+simulates at the same corner. Noise is an estimate from .noise in each clock phase, because ngspice
+has no periodic noise analysis.
+
+Operation
+---------
+
+In the autozero phase (clk low) the OTA is closed in unity gain onto x through S_az, so its offset
+sits on x, while the bottom plate of Cin samples inp and the bottom plate of Cf (y) sits at vref.
+S_az opens first, on p1e, which freezes the charge on x, and S1 and S3 open at least 1 ns later.
+In the hold phase (clk high) the bottom plate of Cin moves to inn, y joins the OTA output oa, and
+oa settles to vref + (Cin/Cf)(inp - inn). S5 joins oa to out in the hold phase only, so the ADC's
+capacitor never meets x.
+
+::
+
+           S1 (p1)
+   inp ──────o/o──┐             Cin (30 units)
+                  ├── bot ──────┤├──────┐
+   inn ──────o/o──┘                     │
+           S2 (p2)                      x ──────────── vm (-) ┐
+                                Cf      │                     OTA ── oa ──┬── o/o (S5, p2) ── out
+                   y ───────────┤├──────┘   vref ──── vp (+) ┘            │
+   vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ─────────────────────────────┤
+                           x ── o/o (S_az, p1e) ──────────────────────────┘
+   clk ── clkgen ── p1, p1e, p2 and complements     bias ── vbp ── OTA
+
+.. image:: core_layout.png
+   :alt: the drawn core: capacitor array, switch network and OTA
+
+The core (OTA, switch network and capacitor array) is one drawn cell, written by the gdstk
+scripts in layout/ (``make layout``), with DRC, LVS and extraction checked by
+``signoff run signoff/core.toml``. The picture is written by layout/plot.py.
+
+.. image:: output_cycle.png
+   :alt: clk, p1, p2, oa and out over one clock cycle at ss_hot
+
+One clock cycle at 100 mV input and ss_hot, extracted layout (``make plots``). out holds the
+previous sample while clk is low. When S5 closes, the ADC's 1 pF shares its charge with oa, which
+comes from vref, and the OTA then settles both to 1.35 V within the hold phase.
+
+Pins and interface
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - inp
+     - input
+     - sense resistor, high end, 0 mV to 100 mV
+   * - inn
+     - input
+     - Kelvin line to the grounded end of the sense resistor
+   * - vref
+     - input
+     - 0.35 V, from a buffer
+   * - clk
+     - input
+     - 500 kHz, 50 % duty, high is the hold phase
+   * - out
+     - output
+     - vref + 10 (inp - inn), valid while clk is high
+
+The ADC's sampling switch must open before clk falls. S5 opens a few nanoseconds after the fall
+and leaves its charge on whatever is still connected, so out is not valid while clk is low. An
+ADC switch that opens at the fall of clk instead of 5 ns before it holds within 0.5 mV of the same
+value (row adc_edge), and one that opens 20 ns after the fall holds 10 mV to 18 mV too high at
+full scale (bench adc_late).
+
+Operating conditions
+--------------------
+
+These are the conditions of every bench and of the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - supply
+     - 1.62 V to 1.98 V
+   * - temperature
+     - -40 C to 125 C
+   * - clock
+     - 500 kHz, 50 % duty, 1 ns edges, through 200 ohm
+   * - inp and inn sources
+     - 0 mV to 100 mV and 0 V, each through 100 ohm
+   * - vref source
+     - 0.35 V through 100 ohm
+   * - out load
+     - a transmission-gate sampling switch and 1 pF (cap_mim_m3_1), closed on the rise of clk
+       and open 5 ns before its fall
+
+The five sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.62 V, 125 C), with the resistors and capacitors moved with
+the transistors (high with ss, low with ff).
+
+Results
+-------
+
+The table gives each row at every corner where it is judged. Schematic figures come from
+``signoff run signoff/mobsca.toml -D core_layout=`` and extracted figures from
+``signoff run signoff/mobsca.toml``, the run that CI makes on every landing. The model column
+gives the model's own figure for the row where it has one, from the ``model`` bench of the
+extracted run at the corner's temperature, or at 125 C for the noise row (``make datasheet``). A
+row at more than one condition (supply shift at -40 C and 125 C, start-up at three ramps) gives
+its worst. The offset is the mean and three sigma of 20 mismatch samples, which the model does not
+cover. The gain error at tt is the typical row (limit 0.5 %). The tables are written by
+doc/datasheet_tables.py from those runs.
+
+.. include:: results_table.rst
+
+The stretch goals are 0.3 % of gain error at tt, which is met, and 800 uV of noise, which is
+missed (see Open items).
+
+Noise
+-----
+
+The output noise is the sum of two independent parts. In the autozero phase the charge frozen on x
+when S_az opens carries the noise of every device in the unity-gain loop, and reaches the output
+divided by Cf. In the hold phase the ADC samples the OTA's output noise directly. Both parts are
+integrated from 1/(pi T) = 159 kHz to 1 GHz, because below that band the autozero cancels what the
+two phases share, which is where the flicker noise lives.
+
+.. image:: noise_density.png
+   :alt: output noise density of each phase at ff_cold and 125 C, transistors and model
+
+Output noise density at ff_cold and 125 C, the noise row's worst corner (``make plots``). The solid
+lines are the transistor estimate on the extracted layout, the dashed lines the model at the same
+corner. The autozero phase's density is that of the charge on x over Cf. It stays flat to about
+40 MHz, where the unity-gain loop peaks, so it is the loop's bandwidth rather than kT/C that sets
+this part.
+
+The budget below puts each term of the model beside the same group of devices in the transistor
+estimate, at 125 C on the extracted core. The first stage is the input pair, the mirror and the
+tail, the second stage is its NMOS and its current source, and the switches and sources are every
+switch of the core and the three 100 ohm source resistors. The transistor groups carry their flicker
+parts, which the model gives apart.
+
+.. include:: noise_table.rst
+
+The model's terms come from small-signal networks of the two loops, in which each device is a
+noise source of 4kT gamma gm (plus K/f) and each switch one of 4kT/R, integrated over the same band
+as the transistor estimate. The textbook closed forms are printed beside them by the ``model``
+bench (``closed_form_*`` figures). The input-sampled kT/C term, (Cin/Cf)^2 kT/Cin (Simulation and
+Analysis of Noise in Switched Capacitor Amplifier Circuits, section V), and the autozero switch's
+kT C_x/Cf^2 both overstate the switches and sources, because the loop, not the switch, sets their
+bandwidth. The first-stage closed form, (1/beta)^2 2 gamma (1 + gm_load/gm_in) kT/Cc, is about a
+third low, because the loop peaks near its crossover. The second stage's term, about
+gamma (1 + gm_source/gm_second) kT C_x/Cf^2, has no first-stage gain in front of it, because in
+unity gain the loop's bandwidth reaches the second stage's own pole. That term and Rz are why the
+array is 30:3 units rather than 20:2 (doc/noise_budget.rst).
+
+Gain error and linearity
+------------------------
+
+The gain error is set by the OTA's finite gain. The OTA's input moves by the integral of dv/A0(v)
+between the autozero level and the output, and Cf carries that to the output with the gain 1/beta,
+so the gain error at an output is -(1/beta) times the mean of 1/A0 over the swing. A0 falls at the
+top of the output range at 1.62 V, most at ff_hot, which bends the transfer there. The hold
+phase's settling adds most at ss_hot, where the hold loop's time constant is longest (134 ns,
+against 76 ns at ff_cold): -0.06 % for a full-scale step in the model, which takes the loop as
+first order from its -3 dB frequency, against -0.035 % on the extracted core (row settling). The
+model's gain error is within 0.01 % of the extracted figure at tt, ff_cold and ss_cold, and reads
+0.06 % more negative at ss_hot and 0.12 % at ff_hot, the corners where A0 changes most across the
+output range.
+
+.. image:: ramp.png
+   :alt: gain error and deviation from the best-fit line against input, from the model
+
+Gain error and deviation from the best-fit line over a slow 0 mV to 100 mV ramp of 4096 samples,
+without noise, from the model at each corner (``make records``). The transistor figures are the
+five-level rows of the results table (inl, on the extracted core).
+
+Long records
+------------
+
+Records too long for ngspice come from the model. Each SNR point is a sine of 98 mV peak to peak
+around 50 mV, sampled 4096 times at 500 kS/s with a whole prime number of cycles in the record, so
+the FFT needs no window (rectangular, one bin for the tone). SNR counts every bin from 1 to 2048
+but the tone and its harmonics 2 to 9 (folded), and SNDR counts the harmonics as well. Each sample
+goes through the model's finite-gain bending at its level, its settling from the charge that the
+ADC's capacitor brings from the previous sample, and Gaussian noise of the model's rms at that
+corner (seeded, so a run repeats exactly).
+
+.. image:: snr.png
+   :alt: SNR and SNDR against input frequency at every corner, from the model
+
+.. include:: records_table.rst
+
+SNR does not depend on the input frequency. Each sample starts again from the autozero, and what
+the ADC's capacitor brings from the previous sample is left at the end of the hold phase as a
+linear share of the step (at most 6e-4, at ss_hot), which scales the tone a little but adds no
+noise or distortion. The noise is white from cycle to cycle, so SNR is set by the model's rms
+noise at each corner, and SNDR by the finite-gain bending at the top of the range as well.
+
+Loops
+-----
+
+.. image:: loops.png
+   :alt: loop gain and phase of the hold and autozero loops at ss_hot and ff_cold
+
+Loop gain of both phases at ss_hot and ff_cold on the extracted layout (``make plots``), opened
+between the OTA output and the switch side. The hold loop crosses over near beta gm1/(2 pi Cc),
+1 MHz to 2 MHz, with about 91 deg of margin. The autozero loop crosses over at 16 MHz to 28 MHz and
+has its least margin at ff_cold, where the mirror's and the second stage's own poles come closest
+to its crossover. The model's margins, from the same networks that give its noise, are in the
+results table.
+
+The model
+---------
+
+model/mobsca.py holds the equations, and model/bench.py is the ``model`` bench. At each corner the
+bench runs three decks on the netlists that signoff gives (``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, the extracted core with the bias and clock generator):
+
+#. the noise bench's own deck, which gives the transistor estimate, with the operating point of
+   every device in the core printed after its ``op`` and each device's integrated contribution
+   kept. The devices are found by their connections (model/netlist.py), so the same code reads
+   the schematic and the extracted netlist;
+#. one finger of each group (pair, mirror, second stage, and the stacked tail and current source)
+   at its own bias, whose drain-current noise at 1 kHz and 100 MHz gives gamma and the flicker
+   coefficient;
+#. the hold-phase copy at five output levels for A0 against the output, and its closed-loop
+   response for the time constant.
+
+From these the bench builds the model's parameters (written to params.json in its run folder),
+checks that Cin/Cf gives the gain of ten, and prints the model's noise beside the transistor
+estimate. Benches share no results, so the model's figures never reuse another bench's run.
+
+The model leaves out the noise of the bias line and the clock generator, which is under 2 % of the
+output noise power at every corner, and the charge injection of the switches, which the offset and
+supply rows cover on the transistors.
+
+Open items
+----------
+
+Everything that is not met is on the pending list, which CI prints. It reads:
+
+.. literalinclude:: ../signoff/pending
+   :language: text
+
+How the figures were made
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Command
+   * - extracted column, and the model at each corner's temperature
+     - ``make signoff`` (``signoff run signoff/mobsca.toml``)
+   * - schematic column, model at 125 C, generated tables
+     - ``make datasheet``, after ``make signoff``
+   * - one clock cycle, loops, noise densities
+     - ``make plots``
+   * - SNR records and the ramp
+     - ``make records``

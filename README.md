@@ -45,10 +45,11 @@ clock phase, because ngspice has no periodic noise analysis.
 | output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 0.33 mV (ff_cold, 125 C) | 0.32 mV (ss_hot, -40 C) |
 | supply power | at most 1 mW | 0.94 mW (tt) | 0.94 mW (tt) |
 | bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 or more | 0.99998 or more |
-| model noise against transistors | within 20 % | not built | not built |
+| model noise against transistors | within 20 % | 6.4 % (ff_cold) | -3.7 % (ff_hot) |
 
-The stretch goals are 0.3 % of gain error (met: -0.21 % at tt on the extracted core) and 800 uV
-of noise (missed). The core's own configuration, `signoff run signoff/core.toml`, checks its DRC
+The model row compares the model's output noise with the transistor estimate at each corner's own
+temperature (doc/datasheet.rst gives every corner and each term). The stretch goals are 0.3 % of
+gain error (met: -0.21 % at tt on the extracted core) and 800 uV of noise (missed). The core's own configuration, `signoff run signoff/core.toml`, checks its DRC
 (KLayout and Magic), LVS and extraction and holds its hold-phase margin to 60 deg with the switches
 held by DC gate levels (90.9 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on
 the schematic too (1027 uV) and the resistance of the autozero path from x to oa (348 ohm at
@@ -70,6 +71,22 @@ ss_hot, at most 400 ohm). The project's own rows hold the plan's budgets and the
 Every open item and its reason is listed in signoff/pending, which CI prints. There is no
 synthesised logic, because the clock generator is built from transistors, so the project has no
 RTL flow.
+
+The datasheet, doc/datasheet.rst, gives every row at each corner with its schematic, extracted
+and model figures, the noise budget term by term, and the plots.
+
+## Model
+
+model/mobsca.py is a Python model of the errors and noise. Its noise terms come from small-signal
+networks of the two loops (kT/C of the switches and sources, the first stage, the second stage and
+Rz in each phase, and flicker after autozero), and its gain error from the OTA's gain against
+output level and the hold phase's settling. The `model` bench (model/bench.py) simulates the
+blocks at each corner through signoff's netlists: the noise bench's deck with every device's
+operating point, one finger of each device group for gamma and flicker, and the hold loop for
+the gain and time constant. It then prints the model's noise beside the transistor estimate
+(row model_noise). `make records` runs the model's long records, SNR and SNDR against input
+frequency over 4096 samples and a slow ramp, into doc/records_table.rst, doc/snr.png and
+doc/ramp.png. tests/test_model.py checks the model with known answers.
 
 ## Ports
 
@@ -120,7 +137,8 @@ which has KLayout's Python module).
 
 ## Getting started
 
-The project needs ngspice, Magic, netgen, KLayout, the sky130A PDK under PDK_ROOT, Python 3 and
+The project needs ngspice, Magic, netgen, KLayout, the sky130A PDK under PDK_ROOT, Python 3 with
+the packages in requirements.txt (gdstk, matplotlib, numpy, pytest, installed by `make setup`) and
 `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -128,12 +146,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
     make test    # the Python tests, signoff run on every configuration, then the open items
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
-shortest benches at the crossings outside the sign-off corners (doc/crossings.rst). The benches
-are in benches/, each a plain ngspice deck that prints "name = number" lines, except x_coupling,
-a short script that reads the extracted core. Two planted faults check that the checks catch a
-slip: one Cf unit left off x in the drawn array (LVS must fail) and Cf drawn and netlisted as
-four units (the typical gain row must fail). Each is a patch in tests/cases/.
+shortest benches at the crossings outside the sign-off corners (doc/crossings.rst). `make plots`
+(after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
+datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
+that prints "name = number" lines, except x_coupling, a short script that reads the extracted
+core, and model, the model's bench. Three planted faults check that the checks catch a slip: one
+Cf unit left off x in the drawn array (LVS must fail), Cf drawn and netlisted as four units (the
+typical gain row must fail), and the model without the second stage's and Rz's noise in the
+autozero phase (model_noise must fail). Each is a patch in tests/cases/.
 
-The design notes are in doc/: design_review.rst holds the faults found in the plan and in the
+The design notes are in doc/: datasheet.rst is the datasheet, design_review.rst holds the faults found in the plan and in the
 first cut with the runs that cover them, noise_budget.rst the noise budget, crossings.rst the
 crossing runs, and failures.rst the design failures met on the way.
