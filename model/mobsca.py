@@ -206,62 +206,59 @@ def phase_margin(p, phase):
     return crossing, 180 + at_crossing
 
 
-def autozero_network(p, f, flicker=False, opened=False):
-    """Autozero phase: the OTA closed in unity gain onto x through S_az, Cin on inp, Cf on vref."""
-    az = p.autozero
+def new_network(nodes, f, opened):
+    return Network(nodes + (("xg",) if opened else ()), f)
+
+
+def add_input_side(net, p, phase, source, flicker):
+    """The source resistor and switch in front of Cin's bottom plate, and Cp on x."""
     temp = p.temp_c
-    net = Network(AUTOZERO_NODES + (("xg",) if opened else ()), f)
-    noisy = None if flicker else "source"
-    switch = None if flicker else "switch"
-
-    net.conductance("inp", None, 1 / p.r_source, noisy, temp)
-    net.conductance("inp", "bot", 1 / az.r_input_switch, switch, temp)
-    net.capacitor("bot", None, az.c_bot)
+    net.conductance(source, None, 1 / p.r_source, None if flicker else "source", temp)
+    net.conductance(source, "bot", 1 / phase.r_input_switch, None if flicker else "switch", temp)
+    net.capacitor("bot", None, phase.c_bot)
     net.capacitor("bot", "x", p.cin)
-
-    net.conductance("vref", None, 1 / p.r_source, noisy, temp)
-    net.conductance("vref", "y", 1 / az.r_reference_switch, switch, temp)
-    net.capacitor("y", None, az.c_y)
-    net.capacitor("y", "x", p.cf)
-
     net.capacitor("x", None, p.cp)
-    net.conductance("x", "o", 1 / az.r_autozero_switch, switch, temp)
+    net.conductance("vref", None, 1 / p.r_source, None if flicker else "source", temp)
 
-    add_ota(net, az.ota, p, f, vm="xg" if opened else "x", vp="vref", flicker=flicker)
+
+def close(net, p, phase, f, flicker, opened):
+    """The OTA between x and o, or with its input on a copy of x when the loop is opened."""
+    add_ota(net, phase.ota, p, f, vm="xg" if opened else "x", vp="vref", flicker=flicker)
     if opened:
         net.conductance("xg", None, 1.0)
     return net
+
+
+def autozero_network(p, f, flicker=False, opened=False):
+    """Autozero phase: the OTA closed in unity gain onto x through S_az, Cin on inp, Cf on vref."""
+    az = p.autozero
+    switch = None if flicker else "switch"
+    net = new_network(AUTOZERO_NODES, f, opened)
+    add_input_side(net, p, az, "inp", flicker)
+
+    net.conductance("vref", "y", 1 / az.r_reference_switch, switch, p.temp_c)
+    net.capacitor("y", None, az.c_y)
+    net.capacitor("y", "x", p.cf)
+    net.conductance("x", "o", 1 / az.r_autozero_switch, switch, p.temp_c)
+    return close(net, p, az, f, flicker, opened)
 
 
 def hold_network(p, f, flicker=False, opened=False):
     """Hold phase: Cin on inn, Cf from oa to x through S4, oa to the ADC through S5."""
     hold = p.hold
-    temp = p.temp_c
-    net = Network(HOLD_NODES + (("xg",) if opened else ()), f)
-    noisy = None if flicker else "source"
     switch = None if flicker else "switch"
+    net = new_network(HOLD_NODES, f, opened)
+    add_input_side(net, p, hold, "inn", flicker)
 
-    net.conductance("inn", None, 1 / p.r_source, noisy, temp)
-    net.conductance("inn", "bot", 1 / hold.r_input_switch, switch, temp)
-    net.capacitor("bot", None, hold.c_bot)
-    net.capacitor("bot", "x", p.cin)
-
-    net.conductance("vref", None, 1 / p.r_source, noisy, temp)
-
-    net.conductance("o", "y", 1 / hold.r_feedback_switch, switch, temp)
+    net.conductance("o", "y", 1 / hold.r_feedback_switch, switch, p.temp_c)
     net.capacitor("y", None, hold.c_y)
     net.capacitor("y", "x", p.cf)
-    net.capacitor("x", None, p.cp)
 
-    net.conductance("o", "out", 1 / hold.r_output_switch, switch, temp)
+    net.conductance("o", "out", 1 / hold.r_output_switch, switch, p.temp_c)
     net.capacitor("out", None, hold.c_pin)
-    net.conductance("out", "sample", 1 / hold.r_adc_switch, switch, temp)
+    net.conductance("out", "sample", 1 / hold.r_adc_switch, switch, p.temp_c)
     net.capacitor("sample", None, hold.c_adc)
-
-    add_ota(net, hold.ota, p, f, vm="xg" if opened else "x", vp="vref", flicker=flicker)
-    if opened:
-        net.conductance("xg", None, 1.0)
-    return net
+    return close(net, p, hold, f, flicker, opened)
 
 
 # noise terms, each an output power in V^2

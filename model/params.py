@@ -96,14 +96,8 @@ class Ota(_Numbers):
         return cls(**cls.read(data, path))
 
 
-@dataclass(frozen=True)
-class Autozero(_Numbers):
-    ota: Ota
-    r_autozero_switch: float
-    r_input_switch: float
-    r_reference_switch: float
-    c_bot: float
-    c_y: float
+class _Phase(_Numbers):
+    """A phase's switches and loads, with the OTA's operating point in that phase."""
 
     @classmethod
     def from_dict(cls, data, path):
@@ -111,7 +105,17 @@ class Autozero(_Numbers):
 
 
 @dataclass(frozen=True)
-class Hold(_Numbers):
+class Autozero(_Phase):
+    ota: Ota
+    r_autozero_switch: float
+    r_input_switch: float
+    r_reference_switch: float
+    c_bot: float
+    c_y: float
+
+
+@dataclass(frozen=True)
+class Hold(_Phase):
     ota: Ota
     r_input_switch: float
     r_feedback_switch: float
@@ -121,10 +125,6 @@ class Hold(_Numbers):
     c_y: float
     c_pin: float
     c_adc: float
-
-    @classmethod
-    def from_dict(cls, data, path):
-        return cls(ota=Ota.from_dict(_section(data, path, "ota"), f"{path}ota."), **cls.read(data, path))
 
 
 @dataclass(frozen=True)
