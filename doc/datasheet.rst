@@ -219,11 +219,13 @@ Loops
    :alt: loop gain and phase of the hold and autozero loops at ss_hot and ff_cold
 
 Loop gain of both phases at ss_hot and ff_cold on the extracted layout (``make plots``), opened
-between the OTA output and the switch side. The hold loop crosses over near beta gm1/(2 pi Cc),
-1 MHz to 2 MHz, with about 91 deg of margin. The autozero loop crosses over at 16 MHz to 28 MHz and
-has its least margin at ff_cold, where the mirror's and the second stage's own poles come closest
-to its crossover. The model's margins, from the same networks that give its noise, are in the
-results table.
+between the OTA output and the switch side. The hold loop's gain falls by about 3 dB towards 10 Hz,
+where the bench's own DC path for x (1 GH in series with a source, 63 Gohm at 10 Hz) is only a few
+times Cf's impedance and carries current beside it. The hold loop crosses over near beta gm1/(2 pi
+Cc), 1 MHz to 2 MHz, with about 91 deg of margin. The autozero loop crosses over at 16 MHz to 28
+MHz and has its least margin at ff_cold, where the mirror's and the second stage's own poles come
+closest to its crossover. The model's margins, from the same networks that give its noise, are in
+the results table.
 
 The model
 ---------

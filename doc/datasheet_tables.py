@@ -72,7 +72,10 @@ def values(folder):
     table = {}
     for row in rows:
         corner = re.split(r"[ ,]", row["where"])[0]
-        number = float(row["value"])
+        try:
+            number = float(row["value"])
+        except (TypeError, ValueError):
+            raise MissingRun(f"{path}: {row['row']} at {row['where']} is not a number: {row['value']!r}")
         key = (row["row"], corner)
         # the worst of a row's runs at one corner, by magnitude
         if key not in table or abs(number) > abs(table[key]):
