@@ -377,7 +377,7 @@ a share of the channel charge as the gate moves (BSIM's cdg, -1.4 pF in the seco
 -1 pF in the mirror output), so each transconductance falls off above gm/cdg. With cdg in the
 transistor model, and with the extracted wiring between Cc's plates added to Cc rather than to
 ground, the model is within 4 % of the transistors at every corner and its phase margins within
-1 deg of the loop benches.
+2.5 deg of the loop benches (0.6 deg at ff_cold, where the autozero loop's margin is least).
 
 Planted model fault too small to catch
 --------------------------------------
