@@ -2,52 +2,23 @@
 """Coupling from x to the nets that move in the hold phase, read from the extracted core."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.netlist import NetlistError, subcircuits, value  # noqa: E402
+
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MOVING = ("oa", "oo", "out")
 
 
-class NetlistError(Exception):
-    pass
-
-
-def value(text):
-    """A SPICE capacitance such as 0.49f, 4.9e-16, 1.2fF or 2p, in farads."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise NetlistError(f"not a capacitance: {text!r}")
-    number, unit = match.group(1), match.group(2).lower()
-    if len(unit) == 2 and unit.endswith("f"):
-        unit = unit[0]
-    if unit not in SUFFIXES:
-        raise NetlistError(f"unknown unit in {text!r}")
-    return float(number) * SUFFIXES[unit]
-
-
 def subcircuit(text, name):
     """The lines of one subcircuit, with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    body = None
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            body = []
-        elif words[0].lower() == ".ends" and body is not None:
-            return body
-        elif body is not None:
-            body.append(line)
-    raise NetlistError(f"no subcircuit {name} in the netlist")
+    cells = subcircuits(text)
+    if name not in cells:
+        raise NetlistError(f"no subcircuit {name} in the netlist")
+    return cells[name][1]
 
 
 def couplings(body):

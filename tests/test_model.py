@@ -267,7 +267,8 @@ def test_effective_drain_in_either_order(model, high, expected):
 
 
 @pytest.mark.parametrize("text, number", [("0.49f", 0.49e-15), ("1.2fF", 1.2e-15), ("2.1e-15", 2.1e-15),
-                                          ("3Meg", 3e6), ("3m", 3e-3), ("9.85", 9.85), ("1k", 1e3)])
+                                          ("3Meg", 3e6), ("3m", 3e-3), ("9.85", 9.85), ("1k", 1e3),
+                                          ("40a", 40e-18)])
 def test_spice_numbers(text, number):
     assert netlist_value(text) == pytest.approx(number)
 
