@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import mobsca  # noqa: E402
 from model.netlist import NetlistError, find_roles, flatten, value  # noqa: E402
 from model.params import ParameterError, Params  # noqa: E402
+from model.raw import read_raw  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 OPEN_TOP = ROOT / "benches" / "mobsca_open.spice"
@@ -63,25 +64,6 @@ def run(work, name, deck):
         if match:
             printed[match.group(1).lower()] = float(match.group(2))
     return printed
-
-
-def read_raw(path):
-    """Vectors of an ASCII raw file with one point, such as a noise summary."""
-    text = Path(path).read_text().splitlines()
-    try:
-        start = text.index("Variables:")
-        values = text.index("Values:")
-    except ValueError:
-        raise BenchError(f"{path}: not an ASCII raw file") from None
-    names = [line.split()[1].lower() for line in text[start + 1:values]]
-    numbers = []
-    for line in text[values + 1:]:
-        fields = line.split()
-        if fields:
-            numbers.append(float(fields[-1]))
-    if len(numbers) != len(names):
-        raise BenchError(f"{path}: {len(numbers)} values for {len(names)} vectors")
-    return dict(zip(names, numbers))
 
 
 def circuit(header, netlist):
@@ -233,7 +215,8 @@ def contributions(path, copy, roles, devices):
     power = {"first stage": 0.0, "second stage": 0.0, "rz": 0.0, "switches and sources": 0.0, "rest": 0.0}
     prefix = f"{copy}.xcore."
     total = None
-    for name, number in read_raw(path).items():
+    for name, vector in read_raw(Path(path)).items():
+        number = vector[0]
         name = name[2:-1] if name.startswith("v(") else name
         if name == "onoise_total":
             total = number ** 2
@@ -267,7 +250,7 @@ def replicas(work, header, roles, values):
     index = 0
     plan = {}
     for phase in PHASES:
-        voltage = lambda net: 0.0 if net in ("vss", "0") else (values["vdd"] if net == "vdd" else values[(phase, "v", net)])
+        voltage = phase_voltage(values, phase)
         for name, (low_group, top_group) in REPLICA_GROUPS.items():
             index += 1
             low = roles.group(low_group)[0]
@@ -319,6 +302,15 @@ def split_flicker(low_density, high_density, f_low, f_high):
     return white, max(0.0, (low_density - white) * f_low)
 
 
+def phase_voltage(values, phase):
+    """A core net's operating-point voltage in one phase's copy, by the net's name."""
+    def voltage(net):
+        if net in ("vss", "0"):
+            return 0.0
+        return values["vdd"] if net == "vdd" else values[(phase, "v", net)]
+    return voltage
+
+
 def effective_ends(device, voltage):
     """Drain and source as the device runs: the NMOS drain is the higher end, the PMOS drain the lower."""
     a, b = device.nets[0], device.nets[2]
@@ -367,13 +359,12 @@ def loop_figures(work, header, netlist):
                 "print dc_gain f_3db", ".endc"]
     deck = ["mobsca model: open-loop gain and the hold loop", *lines, *control, ".end"]
     printed = run(work, "loop", "\n".join(deck) + "\n")
-    levels, gains = [], []
-    for index in range(len(A0_LEVELS)):
-        levels.append(printed[f"level_{index}"])
-        gains.append(printed[f"a0_{index}"])
-    for name in ("dc_gain", "f_3db"):
+    indices = range(len(A0_LEVELS))
+    for name in [f"level_{index}" for index in indices] + [f"a0_{index}" for index in indices] + ["dc_gain", "f_3db"]:
         if name not in printed:
             raise BenchError(f"the hold loop gave no {name}")
+    levels = [printed[f"level_{index}"] for index in indices]
+    gains = [printed[f"a0_{index}"] for index in indices]
     return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
 
 
@@ -412,7 +403,7 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
     inside_ota = {frozenset(pair) for name in ("cc", "miller") for pair in pairs[name]}
 
     def node_caps(phase):
-        voltage = lambda net: 0.0 if net in ("vss", "0") else (values["vdd"] if net == "vdd" else values[(phase, "v", net)])
+        voltage = phase_voltage(values, phase)
         caps = {name: 0.0 for name in model_nodes}
         where = {net: name for name, nets in model_nodes.items() for net in nets}
         for device in devices:
@@ -516,6 +507,7 @@ def main():
         params = Params.from_dict(data)
         mobsca.check_gain(params)
         model_uv, terms = mobsca.noise(params)
+        margins = {phase: mobsca.phase_margin(params, phase) for phase in PHASES}
         shares = {phase: contributions(work / f"contributions_{phase}.raw", copy, roles, devices)
                   for phase, copy in PHASES.items()}
     except (OSError, ValueError, NetlistError, ParameterError, BenchError, mobsca.ConsistencyError) as error:
@@ -533,8 +525,7 @@ def main():
             print(f"transistor_{phase}_{group.replace(' ', '_')}_uv = {math.sqrt(share) * 1e6:.4g}")
     print(f"transistor_autozero_uv = {printed['noise_autozero_uv']:.4g}")
     print(f"transistor_hold_uv = {printed['noise_hold_uv']:.4g}")
-    for phase in PHASES:
-        crossing, margin = mobsca.phase_margin(params, phase)
+    for phase, (crossing, margin) in margins.items():
         print(f"model_fc_{phase}_mhz = {crossing / 1e6:.4g}")
         print(f"model_pm_{phase}_deg = {margin:.4g}")
     print(f"model_gain_error_pct = {mobsca.step_gain_error(params):.4g}")
