@@ -44,14 +44,10 @@ def hold_output(p, vin, previous):
     """
     target = p.vref + mobsca.GAIN * vin
     final = target + mobsca.finite_gain_shift(p, target) + mobsca.offset(p)
-    load = p.cf * (p.cx - p.cf) / p.cx + p.hold.ota.c_out
-    start = (p.vref * load + previous * p.hold.c_adc) / (load + p.hold.c_adc)
-    slew_rate = p.i_tail / p.cc
+    c_load = p.cf * (p.cx - p.cf) / p.cx + p.hold.ota.c_out
+    start = (p.vref * c_load + previous * p.hold.c_adc) / (c_load + p.hold.c_adc)
     step = final - start
-    slewing = max(0.0, (abs(step) - slew_rate * p.tau) / slew_rate)
-    left = max(0.0, 0.5 / mobsca.CLOCK_HZ - mobsca.DEAD_TIME - slewing)
-    remaining = math.copysign(min(abs(step), slew_rate * p.tau), step) * math.exp(-left / p.tau)
-    return final - remaining
+    return final + step * mobsca.settling_error(p, step)
 
 
 def run_record(p, vin, noise_v=0.0, seed=SEED):
