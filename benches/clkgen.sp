@@ -15,15 +15,17 @@ xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 
 * load: the switch network itself, with its signal nodes held near their working levels
 .include cells/swnet.spice
-xsw vdd 0 inp inn vref x bot y oa out p1 p1b p1e p1eb p2 p2b swnet
+xsw vdd 0 inp inn vref vref x xp bot botn y oa out p1 p1b p1e p1eb p2 p2b swnet
 vinp inp 0 0.05
 vinn inn 0 0
 vref vref 0 0.35
 vx xs 0 0.35
 rx xs x 1k
+rxp xs xp 1k
 voa oas 0 0.85
 roa oas oa 1k
 rbot bot 0 1g
+rbotn botn 0 1g
 ry y 0 1g
 rout out 0 1g
 
@@ -66,7 +68,7 @@ echo "static_error_mv = $&static_error_mv"
 alter vhold dc = 0
 
 * clocked run, the first cycle skipped
-save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) i(vdd)
+save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) i(vdd)
 tran 1n 8.2u 0 100p
 
 let v10 = 0.1 * v(vdd)[0]
@@ -87,7 +89,7 @@ let broken = 0
 foreach start 2e-6 4e-6 6e-6
 
   * Every edge time is preset to -1 in each cycle, because a failed meas keeps its old value.
-  foreach name p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
+  foreach name clk_r50 p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
     let $name = -1
   end
   foreach name p2_f10 p2_f50 p2_f90 p2b_r10 p2b_r50 p2b_r90 p1_r10 p1_r50 p1_r90 p1e_r10 p1e_r50 p1e_r90 p1b_f10 p1b_f50 p1b_f90 p1eb_f10 p1eb_f50 p1eb_f90
@@ -97,6 +99,7 @@ foreach start 2e-6 4e-6 6e-6
   * clk rises, phase 2 begins
   let from = $start + 1e-6
   let to = from + 400e-9
+  meas tran clk_r50 when v(clk)=$&v50 rise=1 from=$&from to=$&to
   meas tran p1e_f90 when v(p1e)=$&v90 fall=1 from=$&from to=$&to
   meas tran p1e_f50 when v(p1e)=$&v50 fall=1 from=$&from to=$&to
   meas tran p1e_f10 when v(p1e)=$&v10 fall=1 from=$&from to=$&to
@@ -116,7 +119,7 @@ foreach start 2e-6 4e-6 6e-6
   meas tran p2b_f50 when v(p2b)=$&v50 fall=1 from=$&from to=$&to
   meas tran p2b_f10 when v(p2b)=$&v10 fall=1 from=$&from to=$&to
   let first = 1
-  foreach name p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
+  foreach name clk_r50 p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90
     let first = (first + $name - abs(first - $name)) / 2
   end
   if first < from
@@ -157,6 +160,9 @@ foreach start 2e-6 4e-6 6e-6
   let gap_21_ns = 1e9 * (p1_r50 - p2_f50)
   let gap_21e_ns = 1e9 * (p1e_r50 - p2_f50)
   let lead_ns = 1e9 * (p1_f50 - p1e_f50)
+
+  * the sampling instant: both inputs are frozen when p1e falls
+  let sampling_ns = 1e9 * (p1e_f50 - clk_r50)
 
   let skews = vector(6)
   let skews[0] = p1e_f50 - p1eb_r50
@@ -204,6 +210,7 @@ foreach start 2e-6 4e-6 6e-6
     echo "gap_21_ns = $&gap_21_ns"
     echo "gap_21e_ns = $&gap_21e_ns"
     echo "lead_ns = $&lead_ns"
+    echo "sampling_ns = $&sampling_ns"
     echo "skew_ns = $&skew_ns"
     echo "edge_ns = $&edge_ns"
     echo "gap_10pct_ns = $&gap_10pct_ns"

@@ -25,11 +25,14 @@ rp2b 0 p2b 200
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vbp out oo oa p1 p1b p1e p1eb p2 p2b core
+xdut vdd 0 inp inn vref vref vbp out oo oa p1 p1b p1e p1eb p2 p2b core
 
 * Bench-only DC path for x, which floats in phase 2, open across the band
 lbig oa xdc 1g
 vdc xdc xdut.x {10 * vin}
+
+* the same for xp, from vref
+lbigp vref xdut.xp 1g
 
 * ADC switch closed and its 1 pF
 xadcn out vdd sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,9 +43,10 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 op
 let v_x = v(xdut.x)
+let v_xp = v(xdut.xp)
 let v_oa = v(oa)
 let oa_error_mv = (v(oa) - v(vref) - v(xdc) + v(xdut.x)) * 1000
-print v_x v_oa oa_error_mv
+print v_x v_xp v_oa oa_error_mv
 if abs(oa_error_mv) > 10
   echo "Error: the hold-phase operating point is off, so no margin is given"
   quit 1

@@ -1,6 +1,6 @@
 mobsca hold-phase loop: OTA with Cf feedback, S4, S5 and the ADC load
 .param vdd=1.8 vin=0.05
-.include benches/mobsca_open.spice
+.include cells/mobsca.spice
 
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35
@@ -17,12 +17,15 @@ rclk clk_s clk 200
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref clk out oo oa mobsca_open
+xdut vdd 0 inp inn vref vref clk out oo oa mobsca_open
 
 * Bench-only DC path for x, which floats in phase 2. It sets oa to vref + 10 vin and is open across
 * the band. It reaches x inside the core by its hierarchical name.
 lbig oa xdc 1g
 vdc xdc xdut.xcore.x {10 * vin}
+
+* the same for xp, from vref
+lbigp vref xdut.xcore.xp 1g
 
 * ADC switch closed, as while clk is high
 xadcn out vdd sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,10 +36,11 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 op
 let v_x = v(xdut.xcore.x)
+let v_xp = v(xdut.xcore.xp)
 let v_oa = v(oa)
 let v_expected = v(vref) + v(xdc) - v(xdut.xcore.x)
 let oa_error_mv = (v(oa) - v_expected) * 1000
-print v_x v_oa oa_error_mv
+print v_x v_xp v_oa oa_error_mv
 if abs(oa_error_mv) > 10
   echo "Error: the hold-phase operating point is off, so no margin is given"
   quit 1

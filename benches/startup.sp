@@ -19,7 +19,7 @@ rm cm vm 100
 cout out 0 5p
 
 * copy of the diode, drain held at vbp
-xcopy dcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=18.6 as=20.9 pd=130 ps=147
+xcopy dcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 ecopy dcopy 0 vbp 0 1
 
 * The reference is this same instance in a DC operating point, so both figures share one mismatch draw.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coupling from x to the nets that move in the hold phase, read from the extracted core."""
+"""Coupling from x and xp to the nets that move in the hold phase, read from the extracted core."""
 
 import os
 import sys
@@ -43,19 +43,39 @@ def couplings(body):
 
 def measure(text, cell="core"):
     pairs, units = couplings(subcircuit(text, cell))
-    cin_units = units.get(frozenset(("x", "bot")), 0)
-    cf_units = units.get(frozenset(("x", "y")), 0)
-    if cin_units == 0 or cf_units == 0:
-        raise NetlistError(f"no MIM units found between x and bot ({cin_units}) or x and y ({cf_units})")
 
-    figures = {f"x_{net}_ff": pairs.get(frozenset(("x", net)), 0.0) * 1e15 for net in MOVING + ("y", "bot")}
+    def coupling(first, second):
+        return pairs.get(frozenset((first, second)), 0.0) * 1e15
+
+    counts = {name: units.get(frozenset(plates), 0) for name, plates in
+              (("cin", ("x", "bot")), ("cf", ("x", "y")), ("cin_n", ("xp", "botn")), ("cf_p", ("xp", "vref")))}
+    missing = [name for name, count in counts.items() if count == 0]
+    if missing:
+        raise NetlistError(f"no MIM units found for {', '.join(missing)} "
+                           f"(x-bot, x-y, xp-botn, xp-vref: {', '.join(str(count) for count in counts.values())})")
+
+    figures = {f"x_{net}_ff": coupling("x", net) for net in MOVING + ("y", "bot")}
 
     # The Cf units carry the same fringe as the Cin units, which keeps the ratio, so only the
     # x to y coupling beyond Cin's share per unit is counted.
-    figures["x_y_beyond_cf_ff"] = figures["x_y_ff"] - figures["x_bot_ff"] * cf_units / cin_units
+    figures["x_y_beyond_cf_ff"] = figures["x_y_ff"] - figures["x_bot_ff"] * counts["cf"] / counts["cin"]
     figures["x_coupling_ff"] = sum(figures[f"x_{net}_ff"] for net in MOVING) + figures["x_y_beyond_cf_ff"]
-    figures["cin_units"] = cin_units
-    figures["cf_units"] = cf_units
+
+    # xp: everything that moves with the output counts in full, because xp has no unit on those nets.
+    # xp to bot acts as a negative piece of Cin and gets a figure of its own.
+    figures.update({f"xp_{net}_ff": coupling("xp", net) for net in MOVING + ("y", "vref", "botn")})
+    figures["xp_coupling_ff"] = sum(figures[f"xp_{net}_ff"] for net in MOVING + ("y",))
+    figures["xp_bot_ff"] = coupling("xp", "bot")
+
+    # for the notes
+    figures["xp_vref_beyond_cf_p_ff"] = figures["xp_vref_ff"] - figures["xp_botn_ff"] * counts["cf_p"] / counts["cin_n"]
+    figures["x_xp_ff"] = coupling("x", "xp")
+    figures["x_botn_ff"] = coupling("x", "botn")
+
+    figures["cin_units"] = counts["cin"]
+    figures["cf_units"] = counts["cf"]
+    figures["cin_n_units"] = counts["cin_n"]
+    figures["cf_p_units"] = counts["cf_p"]
     return figures
 
 

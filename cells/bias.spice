@@ -2,23 +2,22 @@
 
 .subckt bias vdd vss vbp
 
-* diode of four units, about 11 uA a unit at tt, mirrored by the OTA (its units are w=32 l=2)
-* Four units rather than one, so vbp recovers within the hold phase from the kick that each
-* output step gives it through the second-stage source. With one unit it took microseconds, and
-* at ff, 125 C and 1.62 V the OTA's offset followed it through the hold phase.
-xm1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=18.6 as=20.9 pd=130 ps=147
+* diode of one unit, about 12 uA at tt, mirrored by the OTA (its units are w=32 l=2)
+* The OTA's 80 source units hang about 60 pF of gate on vbp, which holds it through the output
+* steps, so the reference needs no more than one unit.
+xm1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * four times the diode, over the resistor
 * Its n-well is tied to its own source, so the 0.1 V across the resistor adds no body effect.
-xm2 vn vbp nr nr sky130_fd_pr__pfet_01v8 w=512 l=2 nf=32 ad=74.2 as=76.6 pd=521 ps=537
+xm2 vn vbp nr nr sky130_fd_pr__pfet_01v8 w=128 l=2 nf=8 ad=18.6 as=20.9 pd=130 ps=147
 
-* reference resistor, about 2 kohm, sets the current
-xr vdd nr vss sky130_fd_pr__res_high_po w=1.41 l=7.9
+* reference resistor, about 8 kohm, sets the current
+xr vdd nr vss sky130_fd_pr__res_high_po w=1.41 l=35
 
 * NMOS mirror, long for matching
 * At ss_cold the unit takes 1.3 V of 1.62 V, which leaves xm4 about 0.33 V of drain.
-xm3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=10.4 pd=66.3 ps=74.6
-xm4 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=10.4 pd=66.3 ps=74.6
+xm3 vn vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm4 vbp vn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * start-up sense, weak pull-up
 * The gates sit on vn rather than vss. The pull-up gives a few hundred nA while the reference is

@@ -3,10 +3,11 @@
 .include swnet.spice
 .include caparray.spice
 
-* oo is the OTA output and oa the switch side of the same node. The top level joins them, so a
-* testbench can open either loop there.
-.subckt core vdd vss inp inn vref vbp out oo oa p1 p1b p1e p1eb p2 p2b
-xota vdd vss vref x oo vbp ota
-xsw vdd vss inp inn vref x bot y oa out p1 p1b p1e p1eb p2 p2b swnet
-xcap x bot y vss caparray
+* oo is the OTA output and oa the switch side of the same node, and vrefp is the reference side of
+* xp's autozero switch. The top level joins oo to oa and vrefp to vref, so a testbench can open
+* either loop there or read the charge frozen on x and xp.
+.subckt core vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b
+xota vdd vss xp x oo vbp ota
+xsw vdd vss inp inn vref vrefp x xp bot botn y oa out p1 p1b p1e p1eb p2 p2b swnet
+xcap x xp bot botn y vref vss caparray
 .ends core

@@ -3,8 +3,25 @@
 .include core.spice
 .include clkgen.spice
 
-.subckt mobsca vdd vss inp inn vref clk out
+* The blocks joined, with the OTA output (oo) apart from the switch side (oa) and the reference
+* side of xp's autozero switch (vrefp) apart from vref, so that a testbench can open either loop
+* there or read the charge frozen on x and xp.
+.subckt mobsca_open vdd vss inp inn vref vrefp clk out oo oa
 xbias vdd vss vbp bias
-xcore vdd vss inp inn vref vbp out oa oa p1 p1b p1e p1eb p2 p2b core
+xcore vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b core
 xclk vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
+
+* wires between the blocks, estimated at 0.1 fF/um from the floor plan: bias beside the OTA end
+* of the core (vbp, 200 um) and clkgen below the switch network (clock lines, 150 um)
+cw_vbp vbp vss 20f
+cw_p1 p1 vss 15f
+cw_p1b p1b vss 15f
+cw_p1e p1e vss 15f
+cw_p1eb p1eb vss 15f
+cw_p2 p2 vss 15f
+cw_p2b p2b vss 15f
+.ends mobsca_open
+
+.subckt mobsca vdd vss inp inn vref clk out
+xtop vdd vss inp inn vref vref clk out oa oa mobsca_open
 .ends mobsca

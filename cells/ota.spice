@@ -2,13 +2,13 @@
 
 .subckt ota vdd vss vp vm out vbp
 
-* tail, 23 bias units of w=32 l=2 at about 11 uA
-* Built as two stacked halves, each 46 units wide, so the tail current hardly moves between
+* tail, 25 bias units of w=32 l=2 at about 12 uA
+* Built as two stacked halves, each 50 units wide, so the tail current hardly moves between
 * 1.62 V and 1.98 V. The upper half sits in triode and takes about 40 mV.
-* 18 units left the hold phase 0.16 % short of settled at ss_hot with the 30:3 array, and each
-* unit more costs about 0.7 deg in the autozero loop at ff_cold.
-xmt tail vbp mt vdd sky130_fd_pr__pfet_01v8 w=1472 l=2 nf=92 ad=213 as=218 pd=1499 ps=1532
-xmu mt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1472 l=2 nf=92 ad=213 as=218 pd=1499 ps=1532
+* 25 units for the 40:4 array's hold phase at ss_hot, each unit costing about 0.7 deg in the
+* autozero loop at ff_cold.
+xmt tail vbp mt vdd sky130_fd_pr__pfet_01v8 w=1600 l=2 nf=100 ad=232 as=237 pd=1629 ps=1665
+xmu mt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=2 nf=100 ad=232 as=237 pd=1629 ps=1665
 
 * input pair
 * LVT because the gates sit at 0.35 V and the standard PMOS threshold is near 1 V.
@@ -20,11 +20,11 @@ xm1 d1 vm tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=
 xm2 d2 vp tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=206 ps=226
 
 * mirror load
-* LVT keeps d1 near 0.6 V, so the pair holds 0.4 V across it at ss_hot. Widened with the tail
-* to keep its density: at w=80 the pair ran out of drain headroom at ff, 125 C and 1.62 V, and
-* the OTA's offset passed 10 mV. Eight fingers, so the layout can draw it as ABBA.
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
-xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=105 l=4 nf=8 ad=15.2 as=19.0 pd=107 ps=134
+* Low density, so d1 sits near 0.5 V and xm1 stays saturated at ff, 125 C and 1.62 V. At w=105
+* l=4 xm1 had 55 mV over its vdsat there, and the OTA turned 5 % of an input common-mode step
+* into a differential error. Eight fingers, so the layout can draw it as ABBA.
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=8 ad=26.1 as=32.6 pd=185 ps=231
+xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=8 ad=26.1 as=32.6 pd=185 ps=231
 
 * second stage, 15 units, about 160 uA
 * xm6 runs at about a sixth of the mirror's current density, so d2 sits near 0.45 V rather than

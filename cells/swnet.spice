@@ -1,6 +1,6 @@
 * mobsca switch network: transmission gates S1 to S5 and the autozero switch
 
-.subckt swnet vdd vss inp inn vref x bot y oa out p1 p1b p1e p1eb p2 p2b
+.subckt swnet vdd vss inp inn vref vrefp x xp bot botn y oa out p1 p1b p1e p1eb p2 p2b
 
 * S1 inp to bot, phase 1
 * Inputs sit at 0 to 0.1 V, so the NMOS half carries the current. 8 um gives about 100 ohm.
@@ -57,5 +57,24 @@ xazsp m p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29
 * (oa is the low-impedance side). A half-size dummy left 1.0 mV to 1.3 mV of output shift over
 * the supply range and a full-size one -1.1 mV; this one leaves 0.33 mV or less.
 xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+
+* S1 copy, inn to botn, always on
+* Cin_n follows inn in both phases through the same RC as Cin has from inp through S1, so a
+* ripple on both inputs reaches x and xp alike.
+xs1cn inn vdd botn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xs1cp inn vss botn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S_p, a copy of the whole S_az T with its dummy, xp to vrefp
+* It opens on p1e with S_az, so inp and inn are frozen at one edge.
+xpazn xp p1e mp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xpaz2n mp p1 rp vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.9
+xpaz2p mp p1b rp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpazsn mp p2 vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpazsp mp p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdmn xp p1eb xp vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
+
+* xp's hold resistance in phase 1, matched to x's: S_az's T plus the OTA's closed-loop output
+* resistance at the ripple frequencies
+xrp rp vrefp vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 
 .ends swnet

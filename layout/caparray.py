@@ -1,43 +1,108 @@
-"""Capacitor array of the mobsca core: Cin and Cf as MIM units in common centroid inside a ring of dummies."""
+"""Capacitor array of the mobsca core: Cin, Cf, Cin_n and Cf_p as MIM units in a cross-coupled quad inside a ring of dummies."""
 
 import gdstk
 
 import kit
 
-# unit roles, bottom row first: b is Cin (bot), y is Cf, d is a dummy tied to vss
-PLAN = [
-    "ddddddddd",
-    "dbbbbbbbd",
-    "dbbbbbbbd",
-    "ddbyyybdd",
-    "dbbbbbbbd",
-    "dbbbbbbbd",
-    "ddddddddd",
-]
+ROWS = 11
+COLUMNS = 15
+MIDDLE = (5, 7)
+
+# The x network (Cin, Cf) fills the upper right and lower left quadrants and the xp network
+# (Cin_n, Cf_p) the other two, so every group keeps its centroid at the centre while no xp top
+# plate faces a bot or y bottom plate. A dummy row and column along the midlines keep the two
+# networks one unit apart. Rows below run outward from the middle row, columns outward from the
+# middle column: c is a Cf or Cf_p unit, b a Cin or Cin_n unit and s a spare dummy.
+# The spare at the inner corner keeps the x quadrants clear of the xp crossing at the centre.
+# Every Cf unit faces x on three sides, as a Cin unit does on average, so the neighbours' fringe
+# keeps the ratio. Cf_p keeps off the column beside the xp spine, whose fringe to vref would
+# unbalance it against Cf.
+QUADRANTS = {
+    "x": [
+        "sbcbbb",
+        "bbbbbb",
+        "cbbbbb",
+        "bbbbbs",
+    ],
+    "xp": [
+        "sbcbbb",
+        "bcbbbb",
+        "bbbbbb",
+        "bbbbbs",
+    ],
+}
+
+# quadrant: row and column direction from the middle, network
+PLACES = {
+    "upper_right": (1, 1, "x"),
+    "lower_left": (-1, -1, "x"),
+    "upper_left": (1, -1, "xp"),
+    "lower_right": (-1, 1, "xp"),
+}
+ROLES = {"x": {"b": "bot", "c": "y"}, "xp": {"b": "botn", "c": "vref"}}
+TOP_OF = {"bot": "x", "y": "x", "botn": "xp", "vref": "xp"}
 
 COLUMN_GAP = 2.0
-ROW_GAP = 3.0
+ROW_GAP = 4.0
 BUS = 1.0
-CHANNEL = 0.4
-BRIDGE = 1.0
 STUB = 2.0
+RUNG = 2.0
+LINE = 0.5
+TRUNK = 0.5
 
-# x buses on metal 4: the row gaps that carry one (gap k lies above row k), the bus that leaves
-# the array, and the gap that each active row reaches
-X_GAPS = (1, 2, 4)
-X_EXIT = 2
-STUB_GAP = {1: 1, 2: 1, 3: 2, 4: 4, 5: 4}
+# Metal 3 keeps 1.2 um from a MIM bottom plate of another net, which leaves the shield 1.6 um.
+SHIELD_HALF = ROW_GAP / 2 - 1.2
 
-# Metal 3 that leaves a plate near the edge of its top plate picks up fringe to x, so rungs and exit
-# drops leave at the right margin, beside the bottom-plate contact, wherever they can.
-MARGIN = 5.0
+# top plates: the bus gap of each row (gap k lies above row k)
+TOP_GAPS = {
+    "x": {1: 1, 2: 1, 3: 3, 4: 3, 6: 6, 7: 6, 8: 8, 9: 8},
+    "xp": {1: 0, 2: 2, 3: 2, 4: 4, 6: 6, 7: 6, 8: 8, 9: 8},
+}
 
-# bot joins between rows: (gap, column, offset from the unit centre)
-# Rungs under an x bus add to Cin alone, so gaps 1 and 4 are crossed past the bus end.
-BOT_RUNGS = [(1, 7, MARGIN), (4, 7, MARGIN), (2, 2, 0), (2, 6, 0), (3, 2, 0)]
+# spines: column gap (k lies right of column k) and the span of row gaps
+# x joins its two quadrants round the left edge and across the top, over xp units, where x does
+# no harm. xp crosses at the centre between dummies, in gap 4 from one spine to the other.
+SPINES = {
+    "x": [(0, 1, 9), (7, 6, 9)],
+    "xp": [(6, 4, 8), (7, 0, 4)],
+}
 
-# exits to the right edge: (net, row of the unit, column, gap)
-EXITS = [("bot", 1, 7, 0), ("y", 3, 5, 3)]
+# what each bus reaches besides its stubs: spine column gaps, and None for the right edge
+BUS_ENDS = {
+    "x": {1: [0], 3: [0], 6: [7], 8: [7], 9: [0, None]},
+    "xp": {0: [7, None], 2: [7], 4: [6, 7], 6: [6], 8: [6]},
+}
+EXIT_GAP = {"x": 9, "xp": 0}
+
+# bottom plates: metal-1 slot beside the unit centre, trunk gap of each quadrant
+# The slots keep clear of the top-plate stubs, which leave the middle of each top plate.
+SLOT = {"bot": -4.4, "y": 1.8, "botn": -3.2, "vref": 3.0}
+TRUNK_GAP = {"upper_right": 5, "lower_left": 2, "upper_left": 6, "lower_right": 3}
+TRUNK_OFFSET = {"bot": 0.35, "y": -0.35, "botn": 0.35, "vref": -0.35}
+
+# The left quadrants' trunks reach the middle column, where slots under its dummies carry them to
+# the right quadrants' trunks. bot and y keep the middle of the column, away from both spines.
+MIDDLE_SLOT = {"botn": -2.4, "bot": -0.6, "y": 0.6, "vref": 2.4}
+EXIT_QUADRANT = {"bot": "upper_right", "y": "upper_right", "botn": "lower_right", "vref": "lower_right"}
+FAR_QUADRANT = {"bot": "lower_left", "y": "lower_left", "botn": "upper_left", "vref": "upper_left"}
+
+
+def plan():
+    """Role of every unit by (row, column): a bottom-plate net, or vss for a dummy."""
+    roles = {(row, column): "vss" for row in range(ROWS) for column in range(COLUMNS)}
+    for row_step, column_step, network in PLACES.values():
+        for depth, line in enumerate(QUADRANTS[network]):
+            for across, mark in enumerate(line):
+                if mark in ROLES[network]:
+                    position = (MIDDLE[0] + row_step * (depth + 1), MIDDLE[1] + column_step * (across + 1))
+                    roles[position] = ROLES[network][mark]
+    return roles
+
+
+def quadrant_of(row, column):
+    vertical = "upper" if row > MIDDLE[0] else "lower"
+    horizontal = "right" if column > MIDDLE[1] else "left"
+    return f"{vertical}_{horizontal}"
 
 
 def unit_outline(unit):
@@ -54,98 +119,125 @@ def draw(library):
     plate, capm, top, tab = unit_outline(unit)
     width = plate[2] - plate[0]
     height = plate[3] - plate[1]
-    rows = len(PLAN)
-    columns = len(PLAN[0])
+    roles = plan()
 
-    # unit origins, lower-left plate corner at (0, 0)
-    def origin(row, column):
-        return (column * (width + COLUMN_GAP) - plate[0], row * (height + ROW_GAP) - plate[1])
-
-    def box(row, column, local):
-        x, y = origin(row, column)
-        return (x + local[0], y + local[1], x + local[2], y + local[3])
+    def centre(row, column):
+        return (column * (width + COLUMN_GAP) + width / 2, row * (height + ROW_GAP) + height / 2)
 
     def gap_centre(gap):
         return (gap + 1) * height + (gap + 0.5) * ROW_GAP
 
-    right = columns * width + (columns - 1) * COLUMN_GAP
-    top_edge = rows * height + (rows - 1) * ROW_GAP
+    def column_gap(column):
+        return (column + 1) * width + (column + 0.5) * COLUMN_GAP
 
-    for row in range(rows):
-        for column in range(columns):
-            kit.place(cell, unit, *origin(row, column))
+    right = COLUMNS * width + (COLUMNS - 1) * COLUMN_GAP
+    for (row, column) in roles:
+        x, y = centre(row, column)
+        kit.place(cell, unit, x - (plate[0] + plate[2]) / 2, y - (plate[1] + plate[3]) / 2)
 
-    # dummy top plates to their own bottom contacts
-    for row in range(rows):
-        for column in range(columns):
-            if PLAN[row][column] == "d":
-                x, y = origin(row, column)
-                kit.rect(cell, kit.MET4, x + top[2] - 0.5, y - 1, x + tab[2], y + 1)
+    def local(row, column, box):
+        x, y = centre(row, column)
+        dx, dy = x - (plate[0] + plate[2]) / 2, y - (plate[1] + plate[3]) / 2
+        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
-    # horizontal bridges on metal 3
-    for row in range(rows):
-        for column in range(columns - 1):
-            if PLAN[row][column] == PLAN[row][column + 1]:
-                left = box(row, column, plate)
-                middle = (left[1] + left[3]) / 2
-                kit.rect(cell, kit.MET3, left[2] - 0.5, middle - BRIDGE / 2,
-                         left[2] + COLUMN_GAP + 0.5, middle + BRIDGE / 2)
+    def ring(row, column):
+        return row in (0, ROWS - 1) or column in (0, COLUMNS - 1)
 
-    # bot rungs between rows
-    for gap, column, offset in BOT_RUNGS:
-        below = box(gap, column, plate)
-        middle = (below[0] + below[2]) / 2 + offset
-        kit.rect(cell, kit.MET3, middle - BRIDGE / 2, below[3] - 0.5, middle + BRIDGE / 2, below[3] + ROW_GAP + 0.5)
+    # dummies: top plate to its own bottom contact
+    for (row, column), role in roles.items():
+        if role == "vss":
+            x0, y0, x1, y1 = local(row, column, top)
+            tab_box = local(row, column, tab)
+            middle = (y0 + y1) / 2
+            kit.rect(cell, kit.MET4, x1 - 0.5, middle - 1, tab_box[2], middle + 1)
 
-    # bot and y to the right edge
-    pins = {"x": [], "bot": [], "y": [], "vss": []}
-    for net, row, column, gap in EXITS:
-        plate_box = box(row, column, plate)
-        middle = (plate_box[0] + plate_box[2]) / 2 + MARGIN
+    # vss on metal 3: the ring's bridges and rungs, a rung from every inner dummy to the gap above,
+    # and the shields in every row gap
+    for (row, column), role in roles.items():
+        if role != "vss":
+            continue
+        box = local(row, column, plate)
+        x_mid, y_mid = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        if row in (0, ROWS - 1) and column < COLUMNS - 1:
+            kit.rect(cell, kit.MET3, box[2] - 0.5, y_mid - 0.5, box[2] + COLUMN_GAP + 0.5, y_mid + 0.5)
+        if column in (0, COLUMNS - 1) and row < ROWS - 1:
+            kit.rect(cell, kit.MET3, x_mid - RUNG / 2, box[3] - 0.5, x_mid + RUNG / 2, box[3] + ROW_GAP + 0.5)
+        elif not ring(row, column):
+            kit.rect(cell, kit.MET3, x_mid - RUNG / 2, box[3] - 0.5, x_mid + RUNG / 2, gap_centre(row))
+    left_rung = centre(0, 0)[0]
+    for gap in range(ROWS - 1):
         level = gap_centre(gap)
-        if gap >= row:
-            y0, y1 = plate_box[3] - 0.5, level + CHANNEL / 2
-        else:
-            y0, y1 = level - CHANNEL / 2, plate_box[1] + 0.5
-        kit.rect(cell, kit.MET3, middle - BRIDGE / 2, y0, middle + BRIDGE / 2, y1)
-        kit.rect(cell, kit.MET3, middle, level - CHANNEL / 2, right, level + CHANNEL / 2)
-        pins[net].append((kit.MET3, (right - 1, level - CHANNEL / 2, right, level + CHANNEL / 2)))
+        kit.rect(cell, kit.MET3, left_rung, level - SHIELD_HALF, right, level + SHIELD_HALF)
 
-    # x stubs, buses and spine on metal 4
-    spine = width + COLUMN_GAP / 2
-    for row, gap in STUB_GAP.items():
-        level = gap_centre(gap)
-        for column in range(columns):
-            if PLAN[row][column] == "d":
-                continue
-            plate4 = box(row, column, top)
-            middle = (plate4[0] + plate4[2]) / 2
-            edge = plate4[3] - 0.5 if gap >= row else plate4[1] + 0.5
-            kit.rect(cell, kit.MET4, middle - STUB / 2, edge, middle + STUB / 2, level)
-    for gap in X_GAPS:
-        level = gap_centre(gap)
-        last = box(0, columns - 2, top)
-        end = right if gap == X_EXIT else (last[0] + last[2] + STUB) / 2
-        kit.rect(cell, kit.MET4, spine - BUS / 2, level - BUS / 2, end, level + BUS / 2)
-        if gap == X_EXIT:
-            pins["x"].append((kit.MET4, (right - 1, level - BUS / 2, right, level + BUS / 2)))
-    kit.rect(cell, kit.MET4, spine - BUS / 2, gap_centre(min(X_GAPS)) - BUS / 2,
-             spine + BUS / 2, gap_centre(max(X_GAPS)) + BUS / 2)
+    # bottom ring band on metal 2, the core's vss
+    kit.rect(cell, kit.MET2, 0, 0, right, height)
+    for column in range(COLUMNS):
+        x0, y0, x1, y1 = local(0, column, capm)
+        tab_box = local(0, column, tab)
+        kit.via_stack(cell, kit.MET2, kit.MET3, x1 + 0.2, y0, tab_box[0] - 0.05, y1)
 
-    # vss ring on metal 2
-    ring = [
-        (0, 0, right, height),
-        (0, top_edge - height, right, top_edge),
-        (0, 0, width, top_edge),
-        (right - width, 0, right, top_edge),
-    ]
-    for band in ring:
-        kit.rect(cell, kit.MET2, *band)
-    for row in range(rows):
-        for column in range(columns):
-            if row in (0, rows - 1) or column in (0, columns - 1):
-                x, y = origin(row, column)
-                kit.via_stack(cell, kit.MET2, kit.MET3, x + capm[2] + 0.2, y + capm[1], x + tab[0] - 0.05, y + capm[3])
-    pins["vss"] += [(kit.MET2, ring[3]), (kit.MET2, ring[0])]
+    # bottom plates: via at the contact margin, metal-2 stub to the net's metal-1 slot
+    # Via 2 must keep 0.1 um from capm, so it can only sit in the margin beside the contact.
+    lines = {}
+    for (row, column), role in roles.items():
+        if role == "vss":
+            continue
+        x, y = centre(row, column)
+        capm_box = local(row, column, capm)
+        tab_box = local(row, column, tab)
+        slot = x + SLOT[role]
+        kit.via_stack(cell, kit.MET2, kit.MET3, capm_box[2] + 0.2, y - 0.3, tab_box[0] - 0.05, y + 0.3)
+        kit.rect(cell, kit.MET2, slot - LINE / 2, y - 0.2, capm_box[2] + 0.3, y + 0.2)
+        kit.via_stack(cell, kit.MET1, kit.MET2, slot - LINE / 2, y - LINE / 2, slot + LINE / 2, y + LINE / 2)
+        lines.setdefault((role, quadrant_of(row, column), slot), []).append(y)
+
+    # slots under the middle column from the far quadrant's trunk to the exit quadrant's
+    middle_x = centre(0, MIDDLE[1])[0]
+    for role, offset in MIDDLE_SLOT.items():
+        exit_trunk = gap_centre(TRUNK_GAP[EXIT_QUADRANT[role]]) + TRUNK_OFFSET[role]
+        lines[role, FAR_QUADRANT[role], middle_x + offset] = [exit_trunk]
+        lines[role, EXIT_QUADRANT[role], middle_x + offset] = []
+
+    # metal-1 slots down or up to their trunks, metal-2 trunks to the middle column or the right edge
+    pins = {"vss": [(kit.MET2, (right - 1, 0, right, height))]}
+    spans = {}
+    for (role, quadrant, slot), levels in lines.items():
+        trunk = gap_centre(TRUNK_GAP[quadrant]) + TRUNK_OFFSET[role]
+        kit.rect(cell, kit.MET1, slot - LINE / 2, min(levels + [trunk]) - LINE / 2,
+                 slot + LINE / 2, max(levels + [trunk]) + LINE / 2)
+        kit.via_stack(cell, kit.MET1, kit.MET2, slot - LINE / 2, trunk - LINE / 2, slot + LINE / 2, trunk + LINE / 2)
+        spans.setdefault((role, quadrant), []).append(slot)
+    for (role, quadrant), slots in spans.items():
+        trunk = gap_centre(TRUNK_GAP[quadrant]) + TRUNK_OFFSET[role]
+        end = right if quadrant == EXIT_QUADRANT[role] else max(slots) + LINE / 2
+        kit.rect(cell, kit.MET2, min(slots) - LINE / 2, trunk - TRUNK / 2, end, trunk + TRUNK / 2)
+        if quadrant == EXIT_QUADRANT[role]:
+            pins[role] = [(kit.MET2, (right - 1, trunk - TRUNK / 2, right, trunk + TRUNK / 2))]
+
+    # top plates: stubs to the bus gap of their row, buses to the spines, one exit each
+    stubs = {}
+    for (row, column), role in roles.items():
+        if role == "vss":
+            continue
+        net = TOP_OF[role]
+        gap = TOP_GAPS[net][row]
+        plate4 = local(row, column, top)
+        middle = (plate4[0] + plate4[2]) / 2
+        edge = plate4[3] - 0.5 if gap >= row else plate4[1] + 0.5
+        kit.rect(cell, kit.MET4, middle - STUB / 2, edge, middle + STUB / 2, gap_centre(gap))
+        stubs.setdefault((net, gap), []).extend([middle - STUB / 2, middle + STUB / 2])
+    for net, ends in BUS_ENDS.items():
+        for gap, anchors in ends.items():
+            level = gap_centre(gap)
+            reach = stubs.get((net, gap), [])
+            for anchor in anchors:
+                reach = reach + ([right] if anchor is None else [column_gap(anchor) - BUS / 2, column_gap(anchor) + BUS / 2])
+            kit.rect(cell, kit.MET4, min(reach), level - BUS / 2, max(reach), level + BUS / 2)
+        for column, low, high in SPINES[net]:
+            spine = column_gap(column)
+            kit.rect(cell, kit.MET4, spine - BUS / 2, gap_centre(low) - BUS / 2, spine + BUS / 2, gap_centre(high) + BUS / 2)
+        level = gap_centre(EXIT_GAP[net])
+        pins[net] = [(kit.MET4, (right - 1, level - BUS / 2, right, level + BUS / 2))]
+        pins["shield_" + net] = [(kit.MET3, (right - 1, level - SHIELD_HALF, right, level + SHIELD_HALF))]
 
     return cell, pins

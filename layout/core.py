@@ -14,8 +14,10 @@ import ota  # noqa: E402
 import swnet  # noqa: E402
 from kit import MET1, MET2, MET3, MET4  # noqa: E402
 
-GAP_SWITCHES = 8.6        # caparray to swnet, room for bot and y
-GAP_OTA = 12.1            # swnet to ota, room for vref and vdd
+CHANNEL = 9.5             # caparray to swnet: the x and xp columns, bottom-plate jogs, vref and inn
+GAP_OTA = 10.0            # swnet to ota: the xp jog, vdd and vss
+SHIELD = 1.15             # half width of a vss shield under x or xp
+LINE = 0.4
 
 
 def moved(rects, dx, dy):
@@ -26,94 +28,124 @@ def middle(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
+def shielded(cell, points, width, head=0.0, tail=0.0):
+    """A metal-4 path over a metal-3 vss shield of the same course, the shield trimmed at either end."""
+    kit.wire(cell, MET4, points, width)
+
+    def trimmed(end, toward, length):
+        step = (toward[0] > end[0]) - (toward[0] < end[0]), (toward[1] > end[1]) - (toward[1] < end[1])
+        return (end[0] + step[0] * length, end[1] + step[1] * length)
+
+    course = [trimmed(points[0], points[1], head)] + points[1:-1] + [trimmed(points[-1], points[-2], tail)]
+    kit.wire(cell, MET3, course, 2 * SHIELD)
+
+
 def draw(library):
     core = gdstk.Cell("core")
     library.add(core)
-    array_cell, array_pins = caparray.draw(library)
+    array_cell, array = caparray.draw(library)
     switch_cell, switch_pins = swnet.draw(library)
     amplifier_cell, amplifier_pins = ota.draw(library)
 
-    # placement: x on one metal-4 line from the array through swnet to the OTA's vm
-    array_x = array_pins["x"][0][1]
-    switch_left_x = next(box for _, box in switch_pins["x"] if box[0] == 0)
+    # placement: swnet between the array's trunks, the OTA's vm level with the x band
+    # swnet's bot and y lanes must lie above the array's y trunk and its botn lane below the botn
+    # trunk, because a jog that turned the other way would cross the vref and inn lanes.
     array_right = array_cell.bounding_box()[1][0]
-    switch_dx = array_right + GAP_SWITCHES
-    switch_dy = middle(array_x)[1] - middle(switch_left_x)[1]
-    switch_right = switch_dx + switch_cell.bounding_box()[1][0]
+    x_band = middle(switch_pins["x"][0][1])[1]
+    trunks = (middle(array["y"][0][1])[1] + middle(array["botn"][0][1])[1]) / 2
+    lanes = (middle(switch_pins["lane_y"][0][1])[1] + middle(switch_pins["lane_botn"][0][1])[1]) / 2
+    switch_dx = array_right + CHANNEL
+    switch_dy = kit.snap(trunks - lanes)
+    switch_right = switch_dx + switch_pins["width"]
     amplifier_dx = switch_right + GAP_OTA
-    amplifier_dy = middle(array_x)[1] - middle(amplifier_pins["vm"][0][1])[1]
+    amplifier_dy = kit.snap(x_band + switch_dy - middle(amplifier_pins["vm"][0][1])[1])
     kit.place(core, array_cell, 0, 0)
     kit.place(core, switch_cell, switch_dx, switch_dy)
     kit.place(core, amplifier_cell, amplifier_dx, amplifier_dy)
-    array = array_pins
-    switches = {net: moved(rects, switch_dx, switch_dy) for net, rects in switch_pins.items()}
+    switches = {net: moved(rects, switch_dx, switch_dy) for net, rects in switch_pins.items() if isinstance(rects, list)}
     amplifier = {net: moved(rects, amplifier_dx, amplifier_dy) for net, rects in amplifier_pins.items()}
 
-    # x, alone on metal 4
-    x_low, x_high = switch_left_x[1] + switch_dy, switch_left_x[3] + switch_dy
-    kit.rect(core, MET4, array_right - 0.5, x_low, switch_dx + 0.5, x_high)
+    # x and xp, each alone on metal 4 over vss, down and up the first channel and on through swnet
+    # Their shields start just inside the array's edge, because Magic wants 1.34 um from a ring
+    # unit's capm to other metal 3.
+    column = array_right + 2.0
+    for net in ("x", "xp"):
+        exit_y = middle(array[net][0][1])[1]
+        band_y = middle(switches[net][0][1])[1]
+        shielded(core, [(array_right - 0.5, exit_y), (column, exit_y), (column, band_y), (switch_dx + 0.5, band_y)], 1.0,
+                 head=1.35)
     vm = amplifier["vm"][0][1]
-    kit.rect(core, MET4, switch_right - 0.5, x_low, vm[0] + 3.5, x_high)
-    kit.via_stack(core, MET2, MET4, vm[0] + 0.5, x_low, vm[0] + 3.5, x_high)
-
-    # vss, array band to the OTA rail
-    rail = amplifier["vss"][0][1]
-    kit.rect(core, MET2, array_right - 1.0, rail[1], rail[0] + 1.0, rail[3])
-
-    # vss shield under x, from swnet's shield down to that rail
-    # It stops 1.3 um short of the array, because metal 3 must keep 1.2 um from a MIM bottom plate.
-    shield = next(box for _, box in switches["vss"] if box[0] == switch_dx)
-    riser = switch_dx - 4.0
-    kit.rect(core, MET3, array_right + 1.3, shield[1], switch_dx + 0.5, shield[3])
-    kit.rect(core, MET3, riser - 0.5, rail[1], riser + 0.5, shield[3])
-    kit.via_stack(core, MET2, MET3, riser - 0.5, rail[1], riser + 0.5, rail[3])
-
-    # y, above x: array metal 3 to swnet metal 2
-    array_y = array["y"][0][1]
-    switch_y = switches["y"][0][1]
-    y_column = switch_dx - 2.0
-    kit.rect(core, MET3, array_right - 0.5, array_y[1], y_column + 0.3, array_y[3])
-    kit.via_stack(core, MET2, MET3, y_column - 0.3, array_y[1], y_column + 0.3, array_y[3])
-    kit.rect(core, MET2, y_column - 0.2, switch_y[1], y_column + 0.2, array_y[3])
-    kit.rect(core, MET2, y_column - 0.2, switch_y[1], switch_dx + 0.5, switch_y[3])
-
-    # bot, up the gap on metal 2 under the shield, then metal 3 over the y column
-    array_bot = array["bot"][0][1]
-    switch_bot = switches["bot"][0][1]
-    bot_column = array_right + 2.0
-    kit.rect(core, MET3, array_right - 0.5, array_bot[1], bot_column + 0.3, array_bot[3])
-    kit.via_stack(core, MET2, MET3, bot_column - 0.3, array_bot[1], bot_column + 0.3, array_bot[3])
-    kit.rect(core, MET2, bot_column - 0.2, array_bot[1], bot_column + 0.2, switch_bot[3])
-    kit.via_stack(core, MET2, MET3, bot_column - 0.3, switch_bot[1], bot_column + 0.3, switch_bot[3])
-    kit.rect(core, MET3, bot_column - 0.3, switch_bot[1], switch_dx + 0.2, switch_bot[3])
-    kit.via_stack(core, MET2, MET3, switch_dx - 0.2, switch_bot[1], switch_dx + 0.4, switch_bot[3])
-
-    # vref, from the OTA's vp up the second gap to swnet's top pin
     vp = amplifier["vp"][0][1]
-    vref_pin = switches["vref"][0][1]
-    vref_column = switch_right + 3.0
-    vref_top = vref_pin[3] + 3.0
-    kit.rect(core, MET2, vref_column - 0.2, vp[1], vp[0] + 2.0, vp[3])
-    kit.rect(core, MET2, vref_column - 0.2, vp[1], vref_column + 0.2, vref_top + 0.2)
-    kit.via_stack(core, MET2, MET3, vref_column - 0.3, vref_top - 0.3, vref_column + 0.3, vref_top + 0.3)
-    vref_x = middle(vref_pin)[0]
-    kit.rect(core, MET3, vref_x - 0.2, vref_top - 0.2, vref_column + 0.3, vref_top + 0.2)
-    kit.rect(core, MET3, vref_x - 0.185, vref_pin[1], vref_x + 0.185, vref_top + 0.2)
+    x_y = middle(switches["x"][1][1])[1]
+    xp_y = middle(switches["xp"][1][1])[1]
+    vp_y = middle(vp)[1]
+    xp_column = switch_right + 3.0
+    shielded(core, [(switch_right - 0.5, x_y), (vm[0] - 0.6, x_y)], 0.6, tail=1.6)
+    kit.rect(core, MET4, vm[0] - 1.0, x_y - 0.3, vm[0] + 3.5, x_y + 0.3)
+    kit.via_stack(core, MET2, MET4, vm[0] + 0.5, x_y - 0.3, vm[0] + 3.5, x_y + 0.3)
+    shielded(core, [(switch_right - 0.5, xp_y), (xp_column, xp_y), (xp_column, vp_y), (vp[0] - 0.6, vp_y)], 0.6, tail=1.6)
+    kit.rect(core, MET4, vp[0] - 1.0, vp_y - 0.3, vp[0] + 3.5, vp_y + 0.3)
+    kit.via_stack(core, MET2, MET4, vp[0] + 0.5, vp_y - 0.3, vp[0] + 3.5, vp_y + 0.3)
 
-    # vdd, swnet's metal-1 rail to the OTA's rail
-    switch_vdd = next(box for _, box in switches["vdd"] if box[2] == switch_right)
+    # bottom plates to swnet's lanes
+    # bot and y jog so that their wires never cross: the one whose trunk lies further from the
+    # lanes turns further right.
+    lanes = {"bot": "lane_bot", "y": "lane_y", "botn": "lane_botn"}
+
+    def distance(net):
+        return abs(middle(array[net][0][1])[1] - middle(switches["lane_vref"][0][1])[1])
+
+    nearer, further = sorted(("bot", "y"), key=distance)
+    jogs = {nearer: array_right + 6.5, further: array_right + 7.5, "botn": array_right + 7.5}
+    for net, lane in lanes.items():
+        trunk = array[net][0][1]
+        target = switches[lane][0][1]
+        x = jogs[net]
+        trunk_y, lane_y = middle(trunk)[1], middle(target)[1]
+        kit.rect(core, MET2, array_right - 0.5, trunk[1], x + LINE / 2, trunk[3])
+        kit.rect(core, MET2, x - LINE / 2, min(trunk_y, lane_y) - LINE / 2, x + LINE / 2, max(trunk_y, lane_y) + LINE / 2)
+        kit.rect(core, MET2, x - LINE / 2, target[1], switch_dx + 0.5, target[3])
+
+    # vref and inn join the two rows on metal 1, under every wire of the channel
+    vref_column = array_right + 4.5
+    inn_column = array_right + 5.5
+    vref_trunk = array["vref"][0][1]
+    kit.rect(core, MET2, array_right - 0.5, vref_trunk[1], vref_column + LINE / 2, vref_trunk[3])
+    for net, x, lanes, extra in (("vref", vref_column, ("lane_vref", "lane_vref_xp"), [middle(vref_trunk)[1]]),
+                                 ("inn", inn_column, ("lane_inn", "lane_inn_xp"), [])):
+        levels = [middle(switches[lane][0][1])[1] for lane in lanes] + extra
+        kit.rect(core, MET1, x - LINE / 2, min(levels) - LINE / 2, x + LINE / 2, max(levels) + LINE / 2)
+        for level in levels:
+            kit.via_stack(core, MET1, MET2, x - LINE / 2, level - LINE / 2, x + LINE / 2, level + LINE / 2)
+        for lane in lanes:
+            box = switches[lane][0][1]
+            kit.rect(core, MET2, x - LINE / 2, box[1], switch_dx + 0.5, box[3])
+
+    # vdd, both rows' rails to the OTA's rail
     amplifier_vdd = amplifier["vdd"][0][1]
-    vdd_column = switch_right + 7.0
-    kit.rect(core, MET1, switch_vdd[0], switch_vdd[1], vdd_column + 0.3, switch_vdd[3])
-    kit.via_stack(core, MET1, MET2, vdd_column - 0.3, switch_vdd[1], vdd_column + 0.3, switch_vdd[3])
-    kit.rect(core, MET2, vdd_column - 0.3, switch_vdd[1], vdd_column + 0.3, amplifier_vdd[3])
+    vdd_column = switch_right + 6.0
+    for rail in ("vdd", "vdd_xp"):
+        box = switches[rail][1][1]
+        kit.rect(core, MET1, box[0], box[1], vdd_column + 0.3, box[3])
+        kit.via_stack(core, MET1, MET2, vdd_column - 0.3, box[1], vdd_column + 0.3, box[3])
+    low = switches["vdd_xp"][1][1][1]
+    kit.rect(core, MET2, vdd_column - 0.3, low, vdd_column + 0.3, amplifier_vdd[3])
     kit.rect(core, MET2, vdd_column - 0.3, amplifier_vdd[1], amplifier_vdd[0] + 1.0, amplifier_vdd[3])
 
-    # port labels
+    # vss, the xp shield down to the OTA's rail
+    rail = amplifier["vss"][0][1]
+    vss_column = switch_right + 8.0
+    kit.rect(core, MET2, vss_column - 0.3, rail[1], vss_column + 0.3, xp_y)
+    kit.via_stack(core, MET2, MET3, vss_column - 0.3, xp_y - 0.8, vss_column + 0.3, xp_y + 0.8)
+    kit.rect(core, MET3, xp_column, xp_y - SHIELD, vss_column + 0.3, xp_y + SHIELD)
+    kit.rect(core, MET2, vss_column - 0.3, rail[1], rail[0] + 1.0, rail[3])
+
+    # port labels, and labels that name x and xp in the extracted netlist
     ports = {
-        "vdd": amplifier["vdd"][0], "vss": array["vss"][1], "inp": switches["inp"][0],
-        "inn": switches["inn"][0], "vref": switches["vref"][0], "vbp": amplifier["vbp"][0],
-        "out": switches["out"][0], "oo": amplifier["out"][0], "oa": switches["oa"][0],
+        "vdd": amplifier["vdd"][0], "vss": array["vss"][0], "inp": switches["inp"][0],
+        "inn": switches["inn"][0], "vref": switches["vref"][0], "vrefp": switches["vrefp"][0],
+        "vbp": amplifier["vbp"][0], "out": switches["out"][0], "oo": amplifier["out"][0],
+        "oa": switches["oa"][0], "x": switches["x"][0], "xp": switches["xp"][0],
     }
     for clock in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b"):
         ports[clock] = switches[clock][0]

@@ -7,9 +7,9 @@ from kit import MET1, MET2, MET3, MET4, NWELL
 
 # sizes of cells/ota.spice: total width of one device, length, finger width
 PAIR = dict(w=200, l=1, finger=10)                 # xm1, xm2
-MIRROR = dict(w=105, l=4, finger=13.125)           # xm3, xm4
+MIRROR = dict(w=180, l=2, finger=22.5)             # xm3, xm4
 SECOND = dict(w=450, l=2, finger=10)               # xm6
-TAIL = dict(w=1472, l=2, finger=16, piece=46)      # xmt over xmu, fingers of one stacked piece
+TAIL = dict(w=1600, l=2, finger=16, piece=50)      # xmt over xmu, fingers of one stacked piece
 SOURCE = dict(w=960, l=2, finger=16, piece=60)     # xm7 over xm8
 RZ_LENGTH = 7
 CC_UNITS = [30] * 6 + [21.5]
@@ -374,6 +374,8 @@ def draw(library):
     riser(cell, out_end - 0.6, [ntracks["a"], (y_out - 1.0, y_out + 1.0)])
     kit.rect(cell, MET3, out_end - 1.1, y_out - 1.0, first[0]["bottom"][0] + 1.0, y_out + 1.0)
     kit.rect(cell, MET3, 0, out_strip[0], first[-1]["bottom"][0] + 1.0, out_strip[1])
+    top_plate = first[-1]["bottom"]
+    kit.rect(cell, MET3, top_plate[0], min(top_plate[3] - 1.0, out_strip[0]), top_plate[0] + 1.0, out_strip[1])
 
     # vbp down the left edge
     pad_rows = [y for _, _, y in rows]

@@ -1,4 +1,4 @@
-"""Switch network of the mobsca core: transmission gates S1 to S5, the autozero switch and its dummy."""
+"""Switch network of the mobsca core: S1 to S5, the autozero T and its dummy on x, and their copies on xp, in two rows."""
 
 import gdstk
 
@@ -28,7 +28,11 @@ SIZES = {
     "dmn": ("nfet_01v8", 4.5, 0.15, 1),
 }
 
-# transmission gates: outer stripe net, inner stripe net, NMOS clock, PMOS clock
+# xrp, mirrored from cells/swnet.spice
+RP_WIDTH = 2.85
+RP_LENGTH = 1.6
+
+# transmission gates: outer stripe net, inner stripe net, NMOS gate, PMOS gate
 SWITCHES = {
     "s1": ("bot", "inp", "p1", "p1b"),
     "s2": ("bot", "inn", "p2", "p2b"),
@@ -41,19 +45,44 @@ SWITCHES = {
     "s9": ("m", "vref", "p2", "p2b"),
 }
 
+# the xp row: the S1 copy held on, and S_p with its dummy, drawn as the same devices as S1 and the
+# S_az T of the x row
+SWITCHES_XP = {
+    "s1": ("botn", "inn", "vdd", "vss"),
+    "s8": ("mp", "rp", "p1", "p1b"),
+    "s9": ("mp", "vref", "p2", "p2b"),
+}
+
 # S_az gets only short metal-1 pieces, x at the bottom of its fingers and m at the top, because
 # full-length stripes on both sides of x add about 0.6 fF between them.
 OPTIONS = {"azn": {"viasrc": "+10", "viadrn": "-10"}}
 AUTOZERO_CLOCKS = {"azn": "p1e", "dmn": "p1eb"}
 
-ORDER = ["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"]
-TOP_PINS = ["inp", "inn", "vref", "out"]
-LANES = ["oa", "y", "bot", "mid", "vref", "m"]
-EDGE_LANES = ["y", "bot"]
-
 # The l=0.15 generator puts every other gate contact above the fingers. Those are brought round
 # the device in metal 1, on this side (+1 right, -1 left).
 RETURN_SIDE = {"s1n": 1, "s2n": 1, "s8n": 1, "azn": -1}
+
+ROW_X = dict(
+    name="swnet_x",
+    order=["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p",
+           "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
+    switches=SWITCHES,
+    band="x", middle="m",
+    top_pins=["inp", "inn", "vref", "out"],
+    lanes=["oa", "y", "bot", "mid", "vref", "m", "inn"],
+    edge_lanes=["y", "bot", "vref", "inn"],
+    resistor=False,
+)
+ROW_XP = dict(
+    name="swnet_xp",
+    order=["s1n", "s1p", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
+    switches=SWITCHES_XP,
+    band="xp", middle="mp",
+    top_pins=[],
+    lanes=["rp", "botn", "vref", "mp", "inn"],
+    edge_lanes=["botn", "vref", "inn"],
+    resistor=True,
+)
 
 # spacing across the row
 GAP = 0.7
@@ -61,13 +90,16 @@ RETURN_ROOM = 0.5
 MARGIN = 0.5
 
 # heights from the bottom edge
-BUSES = {"p1": 0.7, "p1b": 1.5, "p2": 2.3, "p2b": 3.1}
-SHIELD = (3.8, 6.1)
-XBAND = (4.65, 5.25)
-GATE_Y = 6.6
-ROW = 8.0
+# Every clock has a bus, so the x row's buses can be joined to the mirrored xp row's at the left.
+BUSES = {"p1e": 0.7, "p1eb": 1.5, "p1": 2.3, "p1b": 3.1, "p2": 3.9, "p2b": 4.7}
+JUMPERS = {clock: 0.25 + 0.45 * index for index, clock in enumerate(BUSES)}
+SHIELD = (5.4, 7.7)
+XBAND = (6.25, 6.85)
+GATE_Y = 8.2
+ROW = 9.6
 LOWER = (ROW, ROW + 0.37)
 UPPER = (ROW + 0.51, ROW + 0.88)
+ROW_GAP = 1.0
 
 GATE_WIDTH = 0.23
 VERTICAL = 0.37
@@ -78,11 +110,11 @@ def shifted(box, x, y):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
-def place_row(library, cell):
+def place_row(library, cell, order):
     """Place every device with its stripe bottoms on ROW and return their outlines and shapes."""
     row = {}
     cursor = MARGIN
-    for name in ORDER:
+    for name in order:
         kind, width, length, fingers = SIZES[name]
         device = kit.device(library, kind, w=width / fingers, l=length, nf=fingers, guard=1, topc=0, botc=1,
                             **OPTIONS.get(name, {}))
@@ -161,10 +193,10 @@ def riser(cell, stripe, span, top):
     return x
 
 
-def switches(cell, row, lanes, top):
+def switches(cell, row, lanes, top, config):
     """Strap each transmission gate and raise its two nets; return the risers by net."""
     risers = {}
-    for name, (outer, inner, _, _) in SWITCHES.items():
+    for name, (outer, inner, _, _) in config["switches"].items():
         stripes = row[name + "n"]["stripes"] + row[name + "p"]["stripes"]
         nets = [outer if index % 2 == 0 else inner for index in range(len(row[name + "n"]["stripes"]))]
         nets += [outer if index % 2 == 0 else inner for index in range(len(row[name + "p"]["stripes"]))]
@@ -173,17 +205,17 @@ def switches(cell, row, lanes, top):
         strap(cell, lower, LOWER)
         strap(cell, upper, UPPER)
         for net, boxes, span in ((outer, lower[:1], LOWER), (inner, upper[-1:], UPPER)):
-            end = top if net in TOP_PINS else lanes[net] + LANE_WIDTH / 2
+            end = top if net in config["top_pins"] else lanes[net] + LANE_WIDTH / 2
             risers.setdefault(net, []).append(riser(cell, boxes[0], span, end))
     return risers
 
 
-def autozero(cell, row, lanes, risers):
-    """S_az with x on its inner stripe, the dummy beside it, and both taken down to the x band in metal 4."""
+def autozero(cell, row, lanes, risers, middle_net):
+    """S_az with x on its inner stripe, the dummy beside it, and both taken down to the band in metal 4."""
     outer_left, inner, outer_right = row["azn"]["stripes"]
     span = (outer_left[3] - 0.37, outer_left[3])
     strap(cell, [outer_left, outer_right], span)
-    risers["m"].append(riser(cell, outer_right, span, lanes["m"] + LANE_WIDTH / 2))
+    risers[middle_net].append(riser(cell, outer_right, span, lanes[middle_net] + LANE_WIDTH / 2))
 
     # The dummy comes down over its right stripe, clear of its own gate drop.
     dummy = row["dmn"]["stripes"]
@@ -194,17 +226,41 @@ def autozero(cell, row, lanes, risers):
         kit.rect(cell, kit.MET4, middle - 0.2, XBAND[0], middle + 0.2, ROW + 0.38)
 
 
-def draw(library):
-    cell = gdstk.Cell("swnet")
+def resistor(library, cell, x, lanes, risers):
+    """xrp at the row's right end: rp from its upper end to the lane, vrefp on its lower end."""
+    device = kit.device(library, "res_high_po_2p85", w=RP_WIDTH, l=RP_LENGTH, guard=1, viagb=100)
+    taps = kit.shapes(device, kit.TAP)
+    metal = kit.shapes(device, kit.MET1)
+    strip = min(metal, key=lambda box: box[1])
+    dx = x - min(box[0] for box in taps)
+    dy = ROW - 0.6 - strip[1]
+    kit.place(cell, device, dx, dy)
+    lower, upper = sorted((shifted(box, dx, dy) for box in metal if box[3] - box[1] > 1), key=lambda box: box[1])
+    strip = shifted(strip, dx, dy)
+
+    # ring down to the vss shield, like an NMOS body
+    kit.rect(cell, kit.MET1, strip[0], SHIELD[1] - 0.3, strip[0] + 0.29, strip[3])
+    kit.via_stack(cell, kit.MET1, kit.MET3, strip[0] - 0.04, SHIELD[1] - 0.4, strip[0] + 0.33, SHIELD[1] - 0.03)
+
+    middle = (upper[0] + upper[2]) / 2
+    kit.via_stack(cell, kit.MET1, kit.MET3, middle - VERTICAL / 2, upper[1], middle + VERTICAL / 2, upper[1] + 0.6)
+    kit.rect(cell, kit.MET3, middle - VERTICAL / 2, upper[1], middle + VERTICAL / 2, lanes["rp"] + LANE_WIDTH / 2)
+    risers["rp"].append(middle)
+    return lower, max(box[2] for box in taps) + dx
+
+
+def draw_row(library, config):
+    cell = gdstk.Cell(config["name"])
     library.add(cell)
-    row, width = place_row(library, cell)
+    row, width = place_row(library, cell, config["order"])
+    band = config["band"]
 
     # heights above the row
     row_top = max(device["ring_top"][3] + (0.4 if device["top_pads"] else 0) for device in row.values())
     base = kit.snap(row_top + 0.6)
-    lanes = {net: base + 0.2 + 0.8 * index for index, net in enumerate(LANES)}
+    lanes = {net: base + 0.2 + 0.8 * index for index, net in enumerate(config["lanes"])}
     rail = (base + 2.4, base + 3.2)
-    height = rail[1]
+    height = max(rail[1], max(lanes.values()) + LANE_WIDTH / 2)
 
     # gates and bodies
     clocks = {}
@@ -212,52 +268,109 @@ def draw(library):
         if name in AUTOZERO_CLOCKS:
             clock = AUTOZERO_CLOCKS[name]
         else:
-            clock = SWITCHES[name[:2]][2 if device["nmos"] else 3]
+            clock = config["switches"][name[:2]][2 if device["nmos"] else 3]
         clocks.setdefault(clock, []).append(gate(cell, device))
         body(cell, device, rail[0] + 0.1)
 
     # sources and drains
-    risers = switches(cell, row, lanes, height)
-    autozero(cell, row, lanes, risers)
+    risers = switches(cell, row, lanes, height, config)
+    autozero(cell, row, lanes, risers, config["middle"])
+    pins = {}
+    if config["resistor"]:
+        lower, right = resistor(library, cell, width - MARGIN + GAP, lanes, risers)
+        width = right + MARGIN
+        pins["vrefp"] = [(kit.MET1, lower)]
 
     # lanes to the left and right edges
     for net, y in lanes.items():
-        x0 = 0 if net in EDGE_LANES else min(risers[net]) - VERTICAL / 2
+        x0 = 0 if net in config["edge_lanes"] else min(risers[net]) - VERTICAL / 2
         kit.rect(cell, kit.MET2, x0, y - LANE_WIDTH / 2, max(risers[net]) + VERTICAL / 2, y + LANE_WIDTH / 2)
         for x in risers[net]:
             kit.via_stack(cell, kit.MET2, kit.MET3, x - VERTICAL / 2, y - LANE_WIDTH / 2, x + VERTICAL / 2, y + LANE_WIDTH / 2)
-    oa_y = lanes["oa"]
-    kit.rect(cell, kit.MET2, max(risers["oa"]), oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2)
+    if "oa" in lanes:
+        oa_y = lanes["oa"]
+        kit.rect(cell, kit.MET2, max(risers["oa"]), oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2)
+        pins["oa"] = [(kit.MET2, (width - 0.5, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
 
-    # clock buses and drops
-    pins = {}
+    # clock buses and drops, each bus carried left to its jumper to the other row
+    # The S1 copy's gates are tied on: NMOS up to the vdd rail, PMOS down to the vss shield.
     for clock, xs in clocks.items():
-        bus = BUSES.get(clock)
+        if clock == "vdd":
+            for x in xs:
+                kit.rect(cell, kit.MET1, x - GATE_WIDTH / 2, GATE_Y, x + GATE_WIDTH / 2, rail[1])
+            continue
+        if clock == "vss":
+            for x in xs:
+                kit.rect(cell, kit.MET2, x - 0.1, SHIELD[1] - 0.4, x + 0.1, GATE_Y)
+                kit.via_stack(cell, kit.MET2, kit.MET3, x - 0.185, SHIELD[1] - 0.4, x + 0.185, SHIELD[1] - 0.03)
+            continue
+        bus = BUSES[clock]
         for index, x in enumerate(xs):
-            end = 0 if index == 0 or bus is None else bus - 0.2
+            end = 0 if index == 0 else bus - 0.2
             kit.rect(cell, kit.MET2, x - 0.1, end, x + 0.1, GATE_Y)
-            if bus is not None:
-                kit.via_stack(cell, kit.MET2, kit.MET3, x - 0.185, bus - 0.2, x + 0.185, bus + 0.2)
-        if bus is not None:
-            kit.rect(cell, kit.MET3, min(xs) - 0.185, bus - 0.2, max(xs) + 0.185, bus + 0.2)
+            kit.via_stack(cell, kit.MET2, kit.MET3, x - 0.185, bus - 0.2, x + 0.185, bus + 0.2)
+        jumper = JUMPERS[clock]
+        kit.rect(cell, kit.MET3, jumper - 0.185, bus - 0.2, max(xs) + 0.185, bus + 0.2)
+        kit.via_stack(cell, kit.MET2, kit.MET3, jumper - 0.185, bus - 0.2, jumper + 0.185, bus + 0.2)
+        kit.rect(cell, kit.MET2, jumper - 0.1, 0, jumper + 0.1, bus)
         pins[clock] = [(kit.MET2, (xs[0] - 0.1, 0, xs[0] + 0.1, 0.3))]
 
-    # x band over its vss shield, and the vdd rail
+    # band over its vss shield, and the vdd rail
     kit.rect(cell, kit.MET3, 0, SHIELD[0], width, SHIELD[1])
     kit.rect(cell, kit.MET4, 0, XBAND[0], width, XBAND[1])
     kit.rect(cell, kit.MET1, 0, rail[0], width, rail[1])
 
     # edge pins
     edge = 0.5
-    pins["x"] = [(kit.MET4, (0, XBAND[0], edge, XBAND[1])), (kit.MET4, (width - edge, XBAND[0], width, XBAND[1]))]
+    pins[band] = [(kit.MET4, (0, XBAND[0], edge, XBAND[1])), (kit.MET4, (width - edge, XBAND[0], width, XBAND[1]))]
     pins["vss"] = [(kit.MET3, (0, SHIELD[0], edge, SHIELD[1])), (kit.MET3, (width - edge, SHIELD[0], width, SHIELD[1]))]
     pins["vdd"] = [(kit.MET1, (0, rail[0], edge, rail[1])), (kit.MET1, (width - edge, rail[0], width, rail[1]))]
-    for net in ("bot", "y"):
+    for net in config["edge_lanes"]:
         y = lanes[net]
-        pins[net] = [(kit.MET2, (0, y - LANE_WIDTH / 2, edge, y + LANE_WIDTH / 2))]
-    pins["oa"] = [(kit.MET2, (width - edge, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
-    for net in TOP_PINS:
+        pins["lane_" + net] = [(kit.MET2, (0, y - LANE_WIDTH / 2, edge, y + LANE_WIDTH / 2))]
+    for net in config["top_pins"]:
         x = risers[net][0]
         pins[net] = [(kit.MET3, (x - VERTICAL / 2, height - edge, x + VERTICAL / 2, height))]
+    return cell, pins, width, height
+
+
+def draw(library):
+    """The x row on top of the xp row, which is drawn the same way and mirrored, so the two rows share the
+    clock region between them."""
+    cell = gdstk.Cell("swnet")
+    library.add(cell)
+    upper, upper_pins, upper_width, upper_height = draw_row(library, ROW_X)
+    lower, lower_pins, lower_width, lower_height = draw_row(library, ROW_XP)
+    cell.add(gdstk.Reference(lower, (0, lower_height), x_reflection=True))
+    kit.place(cell, upper, 0, lower_height + ROW_GAP)
+    for jumper in JUMPERS.values():
+        kit.rect(cell, kit.MET2, jumper - 0.1, lower_height - 0.1, jumper + 0.1, lower_height + ROW_GAP + 0.1)
+
+    # xp band and its shield carried on to the x row's right edge
+    band = lower_height - (XBAND[0] + XBAND[1]) / 2
+    shield = lower_height - (SHIELD[0] + SHIELD[1]) / 2
+    width = max(upper_width, lower_width)
+    kit.rect(cell, kit.MET4, lower_width - 0.5, band - (XBAND[1] - XBAND[0]) / 2, width, band + (XBAND[1] - XBAND[0]) / 2)
+    kit.rect(cell, kit.MET3, lower_width - 0.5, shield - (SHIELD[1] - SHIELD[0]) / 2, width, shield + (SHIELD[1] - SHIELD[0]) / 2)
+    rail = lower_pins["vdd"][1][1]
+    kit.rect(cell, kit.MET1, lower_width - 0.5, lower_height - rail[3], width, lower_height - rail[1])
+
+    def mirrored(box):
+        return (box[0], lower_height - box[3], box[2], lower_height - box[1])
+
+    def raised(box):
+        return (box[0], box[1] + lower_height + ROW_GAP, box[2], box[3] + lower_height + ROW_GAP)
+
+    pins = {}
+    for net, rects in upper_pins.items():
+        pins[net] = [(layer, raised(box)) for layer, box in rects]
+    for net, rects in lower_pins.items():
+        key = net if net not in pins else net + "_xp"
+        pins[key] = [(layer, mirrored(box)) for layer, box in rects]
+    pins["xp"][1] = (kit.MET4, (width - 0.5, band - 0.3, width, band + 0.3))
+    pins["vss_xp"][1] = (kit.MET3, (width - 0.5, shield - 1.15, width, shield + 1.15))
+    pins["vdd_xp"][1] = (kit.MET1, (width - 0.5, lower_height - rail[3], width, lower_height - rail[1]))
+    pins["width"] = width
+    pins["height"] = lower_height + ROW_GAP + upper_height
     return cell, {net: [(layer, tuple(kit.snap(value) for value in box)) for layer, box in rects]
-                  for net, rects in pins.items()}
+                  if isinstance(rects, list) else rects for net, rects in pins.items()}

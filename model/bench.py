@@ -18,10 +18,10 @@ from model.params import ParameterError, Params  # noqa: E402
 from model.raw import read_raw  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-OPEN_TOP = ROOT / "benches" / "mobsca_open.spice"
+OPEN_TOP = ROOT / "cells" / "mobsca.spice"
 PHASES = {"autozero": "xaz", "hold": "xhold"}
 REPLICA_GROUPS = {
-    "in": ("pair_ref", None),
+    "in": ("pair_xp", None),
     "load": ("mirror_d2", None),
     "second": ("second", None),
     "source": ("source", "source_top"),
@@ -155,10 +155,11 @@ def operating_point(work, header, netlist, roles, devices):
         for first, *_ in alike.values():
             for parameter in MOS_PARAMETERS:
                 probes.add((phase, first.path, parameter), mos_probe(copy, first, parameter))
-        for device in roles.group("rz"):
-            probes.add((phase, "rz"), f"@r.{copy}.xcore.{device.primitive}.rbody[resistance]"
-                                      f" + @r.{copy}.xcore.{device.primitive}.rhead[resistance]")
-        for group in ("cc", "cin", "cf"):
+        for group in ("rz", "rp"):
+            for device in roles.group(group):
+                probes.add((phase, group), f"@r.{copy}.xcore.{device.primitive}.rbody[resistance]"
+                                           f" + @r.{copy}.xcore.{device.primitive}.rhead[resistance]")
+        for group in ("cc", "cin", "cf", "cin_n", "cf_p"):
             for device in roles.group(group):
                 probes.add((phase, device.path, "c"), f"@c.{copy}.xcore.{device.path}.c1[capacitance]")
     probes.add(("hold", "adc", "c"), "@c.xadcc2.c1[capacitance]")
@@ -183,7 +184,7 @@ def operating_point(work, header, netlist, roles, devices):
             out += ["write contributions_hold.raw all"]
     deck = ["mobsca model: operating point and transistor noise", *lines, *out, ".end"]
     printed = run(work, "operating_point", "\n".join(deck) + "\n")
-    for name in ("noise_uv", "noise_autozero_uv", "noise_hold_uv", "c_x_pf"):
+    for name in ("noise_uv", "noise_autozero_uv", "noise_hold_uv", "c_x_pf", "c_xp_pf"):
         if name not in printed:
             raise BenchError(f"the noise estimate printed no {name}")
     values = probes.read(printed)
@@ -198,11 +199,13 @@ def operating_point(work, header, netlist, roles, devices):
 # the transistor estimate, device by device, in the model's groups
 
 TRANSISTOR_GROUPS = {
-    "first stage": ("pair_x", "pair_ref", "mirror_d1", "mirror_d2", "tail", "tail_top"),
+    "first stage": ("pair_x", "pair_xp", "mirror_d1", "mirror_d2", "tail", "tail_top"),
     "second stage": ("second", "source", "source_top"),
     "rz": ("rz",),
+    "xp switch": ("s_p", "s_p_out", "s_p_hold", "rp"),
+    "inn source": ("s1_copy",),
 }
-BENCH_SOURCES = ("rref", "rinp", "rinn")
+BENCH_SOURCES = {"rref": "vref source", "rinp": "switches and sources", "rinn": "inn source"}
 
 
 def contributions(path, copy, roles, devices):
@@ -212,7 +215,8 @@ def contributions(path, copy, roles, devices):
         for role in roles_in_group:
             for device in roles.group(role):
                 group_of[device.primitive] = group
-    power = {"first stage": 0.0, "second stage": 0.0, "rz": 0.0, "switches and sources": 0.0, "rest": 0.0}
+    power = {group: 0.0 for group in mobsca.GROUPS}
+    power["rest"] = 0.0
     prefix = f"{copy}.xcore."
     total = None
     for name, vector in read_raw(Path(path)).items():
@@ -227,10 +231,11 @@ def contributions(path, copy, roles, devices):
         if not match:
             continue
         instance = match.group(1)
+        source = instance.rstrip("0123456789")
         if instance.startswith(prefix):
             group = group_of.get(instance[len(prefix):], "rest")
-        elif instance.startswith(BENCH_SOURCES):
-            group = "switches and sources"
+        elif source in BENCH_SOURCES:
+            group = BENCH_SOURCES[source]
         else:
             group = "rest"
         power[group] += number ** 2
@@ -343,13 +348,16 @@ def width(devices):
 
 def loop_figures(work, header, netlist):
     lines, _ = circuit(header, netlist)
+    # xp floats in the hold copy and moves with x, so a gain read against it is mostly the OTA's
+    # common-mode gain. A bench-only 1 F holds xp at AC, as vref held vp before the core had xp.
+    lines.append("cbigp xhold.xcore.xp 0 1")
     control = [".control", "set num_threads=1"]
     for index, level in enumerate(A0_LEVELS):
         # the hold copy's output sits at x + 10 vin through the bench's open-at-AC path
         control += [f"alter vdc2 dc = {level - 0.35:.6g}", "op",
                     f"let level_{index} = v(oa2)", f"print level_{index}",
                     "ac lin 1 10 10",
-                    f"let a0_{index} = abs(v(oa2) / (v(vref2) - v(xhold.xcore.x)))",
+                    f"let a0_{index} = abs(v(oa2) / (v(xhold.xcore.xp) - v(xhold.xcore.x)))",
                     f"print a0_{index}"]
     control += ["alter vdc2 dc = 0.5", "alter vinp1 ac = 0", "alter vinp2 ac = 0", "alter vinn2 ac = 1",
                 "ac dec 50 1e3 1e9",
@@ -363,6 +371,8 @@ def loop_figures(work, header, netlist):
     for name in [f"level_{index}" for index in indices] + [f"a0_{index}" for index in indices] + ["dc_gain", "f_3db"]:
         if name not in printed:
             raise BenchError(f"the hold loop gave no {name}")
+    if abs(printed["dc_gain"] / mobsca.GAIN - 1) > 0.1:
+        raise BenchError(f"the hold loop's gain from inn is {printed['dc_gain']:.4g}, not {mobsca.GAIN:g}")
     levels = [printed[f"level_{index}"] for index in indices]
     gains = [printed[f"a0_{index}"] for index in indices]
     return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
@@ -370,7 +380,7 @@ def loop_figures(work, header, netlist):
 
 # parameters from the runs
 
-def gather(roles, devices, values, noise, loop, c_x, temp):
+def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
     """The model's parameters, in its own names, from the three runs."""
     levels, gains, tau = loop
     wiring = roles.wiring
@@ -387,8 +397,8 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
     # Wiring beside a capacitor's plates adds to it. Between d2 and the output it is Miller
     # feedthrough, beside Cc rather than in series with Rz.
     output = ("oo", "oa")
-    coupled = {"cin": 0.0, "cf": 0.0, "cc": 0.0, "miller": 0.0}
-    pairs = {"cin": [("x", "bot")], "cf": [("x", "y")],
+    coupled = {"cin": 0.0, "cf": 0.0, "cin_n": 0.0, "cf_p": 0.0, "cc": 0.0, "miller": 0.0}
+    pairs = {"cin": [("x", "bot")], "cf": [("x", "y")], "cin_n": [("xp", "botn")], "cf_p": [("xp", "vref")],
              "cc": [(roles.nets["cz"], net) for net in output], "miller": [(roles.nets["d2"], net) for net in output]}
     for a, b, c in wiring:
         for name, nets in pairs.items():
@@ -396,9 +406,12 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
                 coupled[name] += c
     cin = capacitance("cin") + coupled["cin"]
     cf = capacitance("cf") + coupled["cf"]
+    cin_n = capacitance("cin_n") + coupled["cin_n"]
+    cf_p = capacitance("cf_p") + coupled["cf_p"]
 
     model_nodes = {"t": {roles.nets["tail"]}, "d1": {roles.nets["d1"]}, "d2": {roles.nets["d2"]},
-                   "o": {"oo", "oa"}, "bot": {"bot"}, "y": {"y"}, "out": {"out", roles.nets["s5"]}}
+                   "o": {"oo", "oa"}, "bot": {"bot"}, "botn": {"botn"}, "y": {"y"},
+                   "out": {"out", roles.nets["s5"]}}
 
     inside_ota = {frozenset(pair) for name in ("cc", "miller") for pair in pairs[name]}
 
@@ -416,7 +429,7 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
                 if net in where:
                     caps[where[net]] += abs(cap)
         for a, b, c in wiring:
-            if "x" in (a, b) or frozenset((a, b)) in inside_ota:
+            if {"x", "xp"} & {a, b} or frozenset((a, b)) in inside_ota:
                 continue
             for net in (a, b):
                 if net in where:
@@ -429,10 +442,10 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
         caps = node_caps(phase)
         miller = sum(abs(values[(phase, device.path, "cgd")]) for device in roles.group("second"))
         data = {
-            "gm_in": total(phase, "pair_ref", "gm"), "gds_in": total(phase, "pair_ref", "gds"),
-            "gmbs_in": total(phase, "pair_ref", "gmbs"),
+            "gm_in": total(phase, "pair_xp", "gm"), "gds_in": total(phase, "pair_xp", "gds"),
+            "gmbs_in": total(phase, "pair_xp", "gmbs"),
             # ngspice gives cdg as the drain charge's slope against the gate, negative in saturation
-            "cdg_in": -total(phase, "pair_ref", "cdg"), "cdg_load": -total(phase, "mirror_d2", "cdg"),
+            "cdg_in": -total(phase, "pair_xp", "cdg"), "cdg_load": -total(phase, "mirror_d2", "cdg"),
             "cdg_second": -total(phase, "second", "cdg"),
             "gm_load": total(phase, "mirror_d2", "gm"), "gds_load": total(phase, "mirror_d2", "gds"),
             "gm_tail": tail_gm,
@@ -455,8 +468,10 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
         "temp_c": temp,
         "vref": values[("autozero", "vref")],
         "cin": cin, "cf": cf, "cx": c_x,
+        "cin_n": cin_n, "cf_p": cf_p, "cxp": c_xp,
         "cc": capacitance("cc") + coupled["cc"],
         "rz": values[("autozero", "rz")],
+        "rp": values[("autozero", "rp")],
         "r_source": values[("source", "rref1")],
         "ota_offset": values[("autozero", "v", "x")] - values[("autozero", "vref")],
         "i_tail": abs(total("hold", "tail", "id")),
@@ -466,15 +481,18 @@ def gather(roles, devices, values, noise, loop, c_x, temp):
             "r_autozero_switch": resistance("autozero", "s_az", "s_az_out"),
             "r_input_switch": resistance("autozero", "s1"),
             "r_reference_switch": resistance("autozero", "s3"),
-            "c_bot": autozero_caps["bot"], "c_y": autozero_caps["y"],
+            "r_input_copy": resistance("autozero", "s1_copy"),
+            "r_xp_switch": resistance("autozero", "s_p", "s_p_out"),
+            "c_bot": autozero_caps["bot"], "c_botn": autozero_caps["botn"], "c_y": autozero_caps["y"],
         },
         "hold": {
             "ota": hold_ota,
             "r_input_switch": resistance("hold", "s2"),
+            "r_input_copy": resistance("hold", "s1_copy"),
             "r_feedback_switch": resistance("hold", "s4"),
             "r_output_switch": resistance("hold", "s5_in", "s5_out"),
             "r_adc_switch": 1 / (values[("hold", "adcn2", "gds")] + values[("hold", "adcp2", "gds")]),
-            "c_bot": hold_caps["bot"], "c_y": hold_caps["y"],
+            "c_bot": hold_caps["bot"], "c_botn": hold_caps["botn"], "c_y": hold_caps["y"],
             "c_pin": hold_caps["out"] + adc_caps,
             "c_adc": values[("hold", "adc", "c")],
         },
@@ -503,7 +521,8 @@ def main():
             raise BenchError(f"the deck ran at {values['vdd']} V, not the corner's {vdd} V")
         noise = replicas(work, header, roles, values)
         loop = loop_figures(work, header, netlist)
-        data = gather(roles, devices, values, noise, loop, printed["c_x_pf"] * 1e-12, temp)
+        c_x, c_xp = (printed[name] * 1e-12 for name in ("c_x_pf", "c_xp_pf"))
+        data = gather(roles, devices, values, noise, loop, c_x, c_xp, temp)
         params = Params.from_dict(data)
         mobsca.check_gain(params)
         model_uv, terms = mobsca.noise(params)

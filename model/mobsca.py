@@ -47,6 +47,11 @@ def ktc_autozero(temp_c, cx, cf):
     return math.sqrt(BOLTZMANN * kelvin(temp_c) * cx) / cf
 
 
+def ktc_xp(temp_c, cxp, cx, cf):
+    """kT/C frozen on xp, at the output: (C_x/Cf)^2 kT/C_xp, because a charge on xp moves x with it."""
+    return math.sqrt(BOLTZMANN * kelvin(temp_c) / cxp) * cx / cf
+
+
 def ota_hold_closed_form(temp_c, gamma, gm_in, load_ratio, cc, beta):
     """OTA in the hold phase, single-pole limit: 2 gamma (1 + gm_load/gm_in) kT / (beta Cc).
 
@@ -56,6 +61,12 @@ def ota_hold_closed_form(temp_c, gamma, gm_in, load_ratio, cc, beta):
     density = 2 * 4 * BOLTZMANN * kelvin(temp_c) * gamma * (1 + load_ratio) / gm_in
     bandwidth = beta * gm_in / (4 * cc)
     return math.sqrt(density * bandwidth) / beta
+
+
+def first_stage_gamma(ota):
+    """Pair and mirror as one gamma, (gamma_in + gamma_load r) / (1 + r) with r = gm_load/gm_in."""
+    ratio = ota.gm_load / ota.gm_in
+    return (ota.gamma_in + ota.gamma_load * ratio) / (1 + ratio)
 
 
 def flicker_closed_form(k_in, beta, f_c, period):
@@ -170,14 +181,18 @@ def add_ota(net, ota, p, f, vm, vp, flicker):
     net.source("second", "o", None, noise(ota.gm_source, ota.gamma_source, ota.kf_source))
 
 
-AUTOZERO_NODES = ("inp", "vref", "bot", "y", "x", "o", "t", "d1", "d2", "cz")
-HOLD_NODES = ("inn", "vref", "bot", "y", "x", "o", "out", "sample", "t", "d1", "d2", "cz")
+AUTOZERO_NODES = ("inp", "inn", "vref", "bot", "botn", "y", "x", "xp", "o", "t", "d1", "d2", "cz")
+HOLD_NODES = ("inn", "vref", "bot", "botn", "y", "x", "xp", "o", "out", "sample", "t", "d1", "d2", "cz")
 GROUPS = {
     "first stage": ("pair", "mirror", "tail"),
     "second stage": ("second",),
     "rz": ("rz",),
     "switches and sources": ("switch", "source"),
+    "xp switch": ("xp switch",),
+    "vref source": ("vref source",),
+    "inn source": ("inn source",),
 }
+SOURCES = {"inp": "source", "inn": "inn source", "vref": "vref source"}
 
 
 def loop_gain(p, phase, f):
@@ -210,31 +225,53 @@ def new_network(nodes, f, opened):
     return Network(nodes + (("xg",) if opened else ()), f)
 
 
+def add_sources(net, p, flicker):
+    """The bench's 100 ohm source resistors on inp, inn and vref, where the phase has those nodes."""
+    for node, name in SOURCES.items():
+        if node in net.index:
+            net.conductance(node, None, 1 / p.r_source, None if flicker else name, p.temp_c)
+
+
 def add_input_side(net, p, phase, source, flicker):
-    """The source resistor and switch in front of Cin's bottom plate, and Cp on x."""
-    temp = p.temp_c
-    net.conductance(source, None, 1 / p.r_source, None if flicker else "source", temp)
-    net.conductance(source, "bot", 1 / phase.r_input_switch, None if flicker else "switch", temp)
+    """S1 or S2 in front of Cin's bottom plate, and Cp on x."""
+    net.conductance(source, "bot", 1 / phase.r_input_switch, None if flicker else "switch", p.temp_c)
     net.capacitor("bot", None, phase.c_bot)
     net.capacitor("bot", "x", p.cin)
     net.capacitor("x", None, p.cp)
-    net.conductance("vref", None, 1 / p.r_source, None if flicker else "source", temp)
+
+
+def add_xp_side(net, p, phase, flicker, held):
+    """Cin_n from xp to botn behind the copy of S1, Cf_p to vref, Cp_xp, and S_p to vref when held.
+
+    S_p stands for its T of gates in series with the resistor, R_p = R_gates + R_xrp.
+    """
+    temp = p.temp_c
+    # the copy of S1 is in series with the inn source, so it goes in that group
+    net.conductance("inn", "botn", 1 / phase.r_input_copy, None if flicker else "inn source", temp)
+    net.capacitor("botn", None, phase.c_botn)
+    net.capacitor("botn", "xp", p.cin_n)
+    net.capacitor("xp", "vref", p.cf_p)
+    net.capacitor("xp", None, p.cp_xp)
+    if held:
+        net.conductance("xp", "vref", 1 / (phase.r_xp_switch + p.rp), None if flicker else "xp switch", temp)
 
 
 def close(net, p, phase, f, flicker, opened):
-    """The OTA between x and o, or with its input on a copy of x when the loop is opened."""
-    add_ota(net, phase.ota, p, f, vm="xg" if opened else "x", vp="vref", flicker=flicker)
+    """The OTA from xp and x to o, or with its inverting input on a copy of x when the loop is opened."""
+    add_ota(net, phase.ota, p, f, vm="xg" if opened else "x", vp="xp", flicker=flicker)
     if opened:
         net.conductance("xg", None, 1.0)
     return net
 
 
 def autozero_network(p, f, flicker=False, opened=False):
-    """Autozero phase: the OTA closed in unity gain onto x through S_az, Cin on inp, Cf on vref."""
+    """Autozero phase: the OTA in unity gain onto x through S_az, Cin on inp, Cf on vref, xp held at vref by S_p."""
     az = p.autozero
     switch = None if flicker else "switch"
     net = new_network(AUTOZERO_NODES, f, opened)
+    add_sources(net, p, flicker)
     add_input_side(net, p, az, "inp", flicker)
+    add_xp_side(net, p, az, flicker, held=True)
 
     net.conductance("vref", "y", 1 / az.r_reference_switch, switch, p.temp_c)
     net.capacitor("y", None, az.c_y)
@@ -244,11 +281,13 @@ def autozero_network(p, f, flicker=False, opened=False):
 
 
 def hold_network(p, f, flicker=False, opened=False):
-    """Hold phase: Cin on inn, Cf from oa to x through S4, oa to the ADC through S5."""
+    """Hold phase: Cin on inn, Cf from oa to x through S4, oa to the ADC through S5, xp floating."""
     hold = p.hold
     switch = None if flicker else "switch"
     net = new_network(HOLD_NODES, f, opened)
+    add_sources(net, p, flicker)
     add_input_side(net, p, hold, "inn", flicker)
+    add_xp_side(net, p, hold, flicker, held=False)
 
     net.conductance("o", "y", 1 / hold.r_feedback_switch, switch, p.temp_c)
     net.capacitor("y", None, hold.c_y)
@@ -263,13 +302,31 @@ def hold_network(p, f, flicker=False, opened=False):
 
 # noise terms, each an output power in V^2
 
-def autozero_weights(p):
-    """The charge frozen on x, Cin (v_x - v_bot) + Cf (v_x - v_y) + Cp v_x, over Cf."""
+def x_weights(p):
+    """The charge frozen on x over Cf: Q_x = Cin (v_x - v_bot) + Cf (v_x - v_y) + Cp v_x."""
     return {"x": p.cx / p.cf, "bot": -p.cin / p.cf, "y": -1.0}
 
 
+def xp_weights(p):
+    """The charge frozen on xp at the output: -w Q_xp / Cf, w = C_x / C_xp.
+
+    Q_xp = Cin_n (v_xp - v_botn) + Cf_p (v_xp - v_vref) + Cp_xp v_xp. In the hold phase that charge
+    moves xp by Q_xp / C_xp, and the loop moves x with it.
+    """
+    w = p.xp_weight
+    return {"xp": -w * p.cxp / p.cf, "botn": w * p.cin_n / p.cf, "vref": w * p.cf_p / p.cf}
+
+
+def autozero_weights(p):
+    """The output that the charges frozen on x and xp give in the hold phase, (Q_x - w Q_xp) / Cf.
+
+    When x and xp move together, the two charges cancel.
+    """
+    return {**x_weights(p), **xp_weights(p)}
+
+
 def autozero_terms(p, f=None):
-    """Every device's noise frozen on x in the autozero phase, by group, white part.
+    """Every device's noise frozen on x and xp in the autozero phase, by group, white part.
 
     In unity gain the loop's bandwidth reaches the second stage's own pole, so the second stage
     and Rz reach x without the first stage's gain in front of them (noise budget, doc).
@@ -295,7 +352,7 @@ def flicker_terms(p, f=None):
 
 def output_density(p, f):
     """Each phase's output noise density in V/sqrt(Hz), white and flicker parts together."""
-    everything = {"all": ("pair", "mirror", "tail", "second", "rz", "switch", "source")}
+    everything = {"all": tuple(name for names in GROUPS.values() for name in names)}
     result = {}
     for phase, network, weights in (("autozero", autozero_network, autozero_weights(p)),
                                     ("hold", hold_network, {"o": 1.0})):
@@ -321,9 +378,8 @@ def noise(p):
 def closed_forms(p):
     """The textbook terms at this corner, in uV, for comparison with the networks above."""
     az = p.autozero.ota
-    gamma = az.gamma_in
     ratio = az.gm_load / az.gm_in
-    hold = ota_hold_closed_form(p.temp_c, gamma, az.gm_in, ratio, p.cc, p.beta)
+    hold = ota_hold_closed_form(p.temp_c, first_stage_gamma(az), az.gm_in, ratio, p.cc, p.beta)
     kt = BOLTZMANN * kelvin(p.temp_c)
     second = math.sqrt(az.gamma_second * (1 + az.gm_source / az.gm_second) * kt * p.cx) / p.cf
     k_in = 2 * (az.kf_in + az.kf_load) / az.gm_in ** 2
@@ -331,6 +387,7 @@ def closed_forms(p):
     values = {
         "input kT/C": ktc_input_sampled(p.temp_c, p.cin, p.cf),
         "autozero kT/C": ktc_autozero(p.temp_c, p.cx, p.cf),
+        "autozero xp kT/C": ktc_xp(p.temp_c, p.cxp, p.cx, p.cf),
         "autozero first stage": hold / math.sqrt(p.beta),
         "autozero second stage": second,
         "hold first stage": hold,

@@ -181,13 +181,13 @@ def find_roles(text, top="core"):
     nmos = mos(devices, "n")
 
     pair_x = need([d for d in pmos if d.nets[1] == "x"], "the input pair on x")
-    pair_ref = need([d for d in pmos if d.nets[1] == "vref"], "the input pair on vref")
-    tail_net = (set.intersection(*(set(d.ends()) for d in pair_x + pair_ref)))
+    pair_xp = need([d for d in pmos if d.nets[1] == "xp"], "the input pair on xp")
+    tail_net = (set.intersection(*(set(d.ends()) for d in pair_x + pair_xp)))
     if len(tail_net) != 1:
         raise NetlistError(f"the input pair shares no single tail net: {sorted(tail_net)}")
     tail = tail_net.pop()
     d1 = single_net(pair_x, tail, "the drain of the pair on x")
-    d2 = single_net(pair_ref, tail, "the drain of the pair on vref")
+    d2 = single_net(pair_xp, tail, "the drain of the pair on xp")
 
     mirror_d1 = need([d for d in nmos if d.nets[1] == d1 and d.ends() == frozenset((d1, "vss"))], "the mirror diode")
     mirror_d2 = need([d for d in nmos if d.nets[1] == d1 and d.ends() == frozenset((d2, "vss"))], "the mirror output")
@@ -206,14 +206,24 @@ def find_roles(text, top="core"):
     cc = need([d for d in mims if frozenset(d.nets[:2]) == frozenset((cz, "oo"))], "Cc")
     cin = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("x", "bot"))], "Cin")
     cf = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("x", "y"))], "Cf")
+    cin_n = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("xp", "botn"))], "Cin_n")
+    cf_p = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("xp", "vref"))], "Cf_p")
 
     on_x = [d for d in mos(devices) if "x" in d.ends() and d.ends() != frozenset(("x",))]
     az_net = single_net(need(on_x, "S_az"), "x", "S_az")
     s5 = [d for d in mos(devices) if "oa" in d.ends() and not d.ends() & {az_net, "y", "x"}]
     s5_net = single_net(need(s5, "S5"), "oa", "S5")
 
+    # S_p: a T from xp through its middle to the resistor on vrefp, the middle held at vref in phase 2
+    on_xp = [d for d in mos(devices) if "xp" in d.ends() and d.ends() != frozenset(("xp",))]
+    p_net = single_net(need(on_xp, "S_p"), "xp", "S_p")
+    p_hold = need(between(devices, p_net, "vref"), "S_p's hold switch to vref")
+    p_out = [d for d in mos(devices) if p_net in d.ends() and d not in on_xp + p_hold]
+    rp_net = single_net(need(p_out, "S_p's gate to the resistor"), p_net, "S_p's gate to the resistor")
+    rp = need([d for d in resistors if frozenset(d.nets[:2]) == frozenset((rp_net, "vrefp"))], "S_p's resistor")
+
     groups = {
-        "pair_x": pair_x, "pair_ref": pair_ref,
+        "pair_x": pair_x, "pair_xp": pair_xp,
         "mirror_d1": mirror_d1, "mirror_d2": mirror_d2,
         "second": second, "source": source, "source_top": source_top,
         "tail": tail_low, "tail_top": tail_top,
@@ -225,9 +235,12 @@ def find_roles(text, top="core"):
         "s4": need(between(devices, "y", "oa"), "S4"),
         "s5_in": s5,
         "s5_out": need(between(devices, s5_net, "out"), "S5's gate to out"),
+        "cin_n": cin_n, "cf_p": cf_p,
+        "s1_copy": need(between(devices, "inn", "botn"), "the copy of S1"),
+        "s_p": on_xp, "s_p_out": p_out, "s_p_hold": p_hold, "rp": rp,
     }
     nets = {"tail": tail, "d1": d1, "d2": d2, "cz": cz, "az": az_net, "s5": s5_net,
-            "source_mid": source_net, "tail_mid": tail_mid}
+            "source_mid": source_net, "tail_mid": tail_mid, "p": p_net, "rp": rp_net}
     return Roles(groups, nets, wiring)
 
 

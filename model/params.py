@@ -110,7 +110,10 @@ class Autozero(_Phase):
     r_autozero_switch: float
     r_input_switch: float
     r_reference_switch: float
+    r_input_copy: float
+    r_xp_switch: float
     c_bot: float
+    c_botn: float
     c_y: float
 
 
@@ -118,10 +121,12 @@ class Autozero(_Phase):
 class Hold(_Phase):
     ota: Ota
     r_input_switch: float
+    r_input_copy: float
     r_feedback_switch: float
     r_output_switch: float
     r_adc_switch: float
     c_bot: float
+    c_botn: float
     c_y: float
     c_pin: float
     c_adc: float
@@ -138,8 +143,12 @@ class Params(_Numbers):
     cin: float
     cf: float
     cx: float
+    cin_n: float
+    cf_p: float
+    cxp: float
     cc: float
     rz: float
+    rp: float
     r_source: float
     ota_offset: float
     i_tail: float
@@ -152,6 +161,15 @@ class Params(_Numbers):
     @property
     def cp(self):
         return self.cx - self.cin - self.cf
+
+    @property
+    def cp_xp(self):
+        return self.cxp - self.cin_n - self.cf_p
+
+    @property
+    def xp_weight(self):
+        """C_x/C_xp: a charge on xp moves x and xp together, so it reaches the output with this weight."""
+        return self.cx / self.cxp
 
     @property
     def beta(self):
@@ -170,6 +188,8 @@ class Params(_Numbers):
             raise ParameterError("parameter a0_levels must rise")
         if values["cx"] <= values["cin"] + values["cf"]:
             raise ParameterError("parameter cx must exceed cin + cf, because C_x also holds the parasitic Cp")
+        if values["cxp"] <= values["cin_n"] + values["cf_p"]:
+            raise ParameterError("parameter cxp must exceed cin_n + cf_p, because C_xp also holds its own parasitic")
         return cls(autozero=Autozero.from_dict(_section(data, "", "autozero"), "autozero."),
                    hold=Hold.from_dict(_section(data, "", "hold"), "hold."),
                    a0_levels=levels, a0_values=gains, **values)

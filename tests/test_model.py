@@ -1,7 +1,7 @@
 """Known answers for the model of the errors and noise and for its bench's own measurements.
 
-tests/cases/model_params.json holds the parameters of one model bench run at tt on the extracted
-core, rounded to four digits.
+tests/cases/model_params.json holds the parameters of one model bench run at tt on the schematic,
+rounded to four digits.
 """
 
 import copy
@@ -47,6 +47,13 @@ def test_autozero_ktc_uses_the_whole_of_c_x():
     assert volts ** 2 == pytest.approx((6.6 / 0.6) ** 2 * kt / 6.6e-12, rel=1e-9)
 
 
+def test_xp_ktc_equals_the_x_ktc_for_identical_networks():
+    kt = mobsca.BOLTZMANN * 300
+    volts = mobsca.ktc_xp(300 - 273.15, 6.6e-12, 6.6e-12, 0.6e-12)
+    assert volts == pytest.approx(math.sqrt(kt / 6.6e-12) * 6.6 / 0.6, rel=0.01)
+    assert volts == pytest.approx(mobsca.ktc_autozero(300 - 273.15, 6.6e-12, 0.6e-12), rel=0.01)
+
+
 def test_network_gives_kt_over_c_for_a_resistor_and_capacitor():
     f = mobsca.frequencies(1.0, 1e13)
     net = mobsca.Network(("a",), f)
@@ -54,6 +61,50 @@ def test_network_gives_kt_over_c_for_a_resistor_and_capacitor():
     net.capacitor("a", None, 1e-12)
     power = net.output_power({"a": 1.0}, {"all": ("resistor",)}, f)["all"]
     assert power == pytest.approx(mobsca.BOLTZMANN * 300 / 1e-12, rel=0.01)
+
+
+def xp_loop(p, f):
+    """The autozero phase's xp side alone: sources, copy of S1, Cin_n, Cf_p, Cp_xp and S_p."""
+    net = mobsca.Network(("inn", "vref", "botn", "xp"), f)
+    mobsca.add_sources(net, p, flicker=False)
+    mobsca.add_xp_side(net, p, p.autozero, flicker=False, held=True)
+    return net
+
+
+def test_xp_loop_freezes_kt_c_xp(data):
+    # every node of that RC network has capacitance, so the charge on xp is kT C_xp whatever the resistors
+    p = params(data)
+    f = mobsca.frequencies(1.0, 1e13)
+    groups = {"all": ("xp switch", "vref source", "inn source")}
+    power = xp_loop(p, f).output_power(mobsca.xp_weights(p), groups, f)["all"]
+    assert math.sqrt(power) == pytest.approx(mobsca.ktc_xp(p.temp_c, p.cxp, p.cx, p.cf), rel=0.01)
+
+
+def test_x_and_xp_moving_together_give_no_output(data):
+    p = params(data)
+    weights = mobsca.autozero_weights(p)
+    assert weights["x"] + weights["xp"] == pytest.approx(0, abs=1e-12)
+
+
+def inn_response(data):
+    """The hold phase's output per unit current into inn, at every frequency."""
+    p = params(data)
+    net = mobsca.hold_network(p, mobsca.frequencies())
+    return np.abs(net.responses({"o": 1.0})[:, net.index["inn"]])
+
+
+def test_inn_reaching_x_and_xp_alike_cancels_in_the_hold_phase(data):
+    data["cin_n"], data["cf_p"], data["cxp"] = data["cin"], data["cf"], data["cx"]
+    data["hold"]["r_input_copy"] = data["hold"]["r_input_switch"]
+    data["hold"]["c_botn"] = data["hold"]["c_bot"]
+    balanced = inn_response(data)
+    # the copy of S1 opened, so inn reaches x alone
+    data["hold"]["r_input_copy"] = 1e15
+    single = inn_response(data)
+    # Above the loop's crossover Cf still carries x's step to the output, which xp lacks.
+    crossing, _ = mobsca.phase_margin(params(data), "hold")
+    inside = mobsca.frequencies() < crossing
+    assert np.max(balanced[inside] / single[inside]) < 0.01
 
 
 # OTA term
@@ -106,9 +157,10 @@ def test_network_ota_term_near_its_closed_form(data):
     single = single_pole(data)
     p = params(single)
     ota = p.hold.ota
-    closed = mobsca.ota_hold_closed_form(p.temp_c, ota.gamma_in, ota.gm_in, ota.gm_load / ota.gm_in, p.cc, p.beta)
-    # the gammas differ between pair and mirror, and the tail adds a little
-    assert math.sqrt(first_stage(single)) == pytest.approx(closed, rel=0.25)
+    gamma = mobsca.first_stage_gamma(ota)
+    closed = mobsca.ota_hold_closed_form(p.temp_c, gamma, ota.gm_in, ota.gm_load / ota.gm_in, p.cc, p.beta)
+    # the tail adds a little
+    assert math.sqrt(first_stage(single)) == pytest.approx(closed, rel=0.1)
 
 
 def test_single_pole_hold_loop_crosses_at_beta_gm_over_cc(data):
@@ -196,6 +248,12 @@ def test_gain_table_of_unequal_length_fails(data):
 def test_c_x_below_cin_plus_cf_fails(data):
     data["cx"] = data["cin"]
     with pytest.raises(ParameterError, match="cx"):
+        params(data)
+
+
+def test_c_xp_below_cin_n_plus_cf_p_fails(data):
+    data["cxp"] = data["cin_n"]
+    with pytest.raises(ParameterError, match="cxp"):
         params(data)
 
 
@@ -288,9 +346,16 @@ def test_roles_of_the_core_schematic():
     assert roles.nets["d2"] == "xota.d2"
     assert [device.path for device in roles.group("second")] == ["xota.xm6"]
     assert [device.path for device in roles.group("pair_x")] == ["xota.xm1"]
-    assert len(roles.group("cin")) == 30
-    assert len(roles.group("cf")) == 3
+    assert len(roles.group("cin")) == 10 * len(roles.group("cf"))
     assert roles.group("rz")[0].nets[:2] == ("xota.d2", "xota.cz")
+    assert [device.path for device in roles.group("pair_xp")] == ["xota.xm2"]
+    assert len(roles.group("cin_n")) == len(roles.group("cin"))
+    assert len(roles.group("cf_p")) == len(roles.group("cf"))
+    assert [device.path for device in roles.group("s1_copy")] == ["xsw.xs1cn", "xsw.xs1cp"]
+    assert [device.path for device in roles.group("s_p")] == ["xsw.xpazn"]
+    assert [device.path for device in roles.group("s_p_out")] == ["xsw.xpaz2n", "xsw.xpaz2p"]
+    assert [device.path for device in roles.group("s_p_hold")] == ["xsw.xpazsn", "xsw.xpazsp"]
+    assert [device.path for device in roles.group("rp")] == ["xsw.xrp"]
 
 
 def test_roles_fail_without_rz():
@@ -299,9 +364,17 @@ def test_roles_fail_without_rz():
         find_roles(text)
 
 
+def test_roles_fail_without_the_resistor_of_s_p():
+    text = "\n".join(line for line in core_schematic().splitlines() if not line.startswith("xrp"))
+    with pytest.raises(NetlistError, match="S_p's resistor"):
+        find_roles(text)
+
+
 def test_roles_fail_on_an_unknown_element():
-    text = core_schematic().replace(".subckt core vdd", ".subckt core vdd", 1) + "\n"
-    text = text.replace("xcap x bot y vss caparray", "xcap x bot y vss caparray\nrleak x vss 1g")
+    line = "xcap x xp bot botn y vref vss caparray"
+    text = core_schematic()
+    assert line in text
+    text = text.replace(line, line + "\nrleak x vss 1g")
     with pytest.raises(NetlistError, match="unexpected"):
         find_roles(text)
 
@@ -313,12 +386,15 @@ def test_contributions_by_group():
     assert math.sqrt(power["second stage"]) == pytest.approx(5e-4)
     assert math.sqrt(power["first stage"]) == pytest.approx(math.hypot(3e-4, 4e-4))
     assert math.sqrt(power["rz"]) == pytest.approx(2e-4)
-    assert math.sqrt(power["switches and sources"]) == pytest.approx(math.hypot(1e-4, 1e-4))
+    assert math.sqrt(power["switches and sources"]) == pytest.approx(1e-4)
+    assert math.sqrt(power["vref source"]) == pytest.approx(1e-4)
+    assert math.sqrt(power["xp switch"]) == pytest.approx(math.hypot(1.2e-4, 1.5e-4))
+    assert math.sqrt(power["inn source"]) == pytest.approx(math.hypot(0.6e-4, 0.8e-4))
     assert math.sqrt(power["rest"]) == pytest.approx(1e-4)
 
 
 def test_contributions_that_do_not_add_up_fail(tmp_path):
-    text = (CASES / "model_contributions.txt").read_text().replace("7.549834e-04", "9.549834e-04")
+    text = (CASES / "model_contributions.txt").read_text().replace("7.854298e-04", "9.854298e-04")
     path = tmp_path / "short.raw"
     path.write_text(text)
     roles = find_roles(core_schematic())

@@ -27,6 +27,48 @@ def test_known_answer():
     assert figures["x_coupling_ff"] == pytest.approx(0.18)
 
 
+def test_known_answer_xp():
+    figures = x_coupling.measure(CASE.read_text())
+    assert figures["cin_n_units"] == 10
+    assert figures["cf_p_units"] == 1
+    assert figures["xp_botn_ff"] == pytest.approx(80.0)
+    assert figures["xp_y_ff"] == pytest.approx(0.05)
+    # oa 0.04, oo 0.02, out 0.01 and y 0.05
+    assert figures["xp_coupling_ff"] == pytest.approx(0.12)
+    # two elements, 0.25 fF and 50 aF
+    assert figures["xp_bot_ff"] == pytest.approx(0.3)
+
+
+def test_known_answer_notes():
+    figures = x_coupling.measure(CASE.read_text())
+    # 8.03 fF less the Cf_p unit's share of Cin_n's fringe, 80 fF / 10
+    assert figures["xp_vref_beyond_cf_p_ff"] == pytest.approx(0.03)
+    assert figures["x_xp_ff"] == pytest.approx(0.3)
+    assert figures["x_botn_ff"] == pytest.approx(0.2)
+
+
+def test_xp_to_y_counts_in_full():
+    text = CASE.read_text().replace("C13 y xp 0.05f", "C13 y xp 0.15f")
+    figures = x_coupling.measure(text)
+    assert figures["xp_coupling_ff"] == pytest.approx(0.22)
+    assert figures["x_coupling_ff"] == pytest.approx(0.18)
+
+
+def test_xp_to_vref_stays_out():
+    text = CASE.read_text().replace("C9 xp vref 8.03f", "C9 xp vref 9.03f")
+    figures = x_coupling.measure(text)
+    assert figures["xp_vref_beyond_cf_p_ff"] == pytest.approx(1.03)
+    assert figures["xp_coupling_ff"] == pytest.approx(0.12)
+
+
+def test_xp_to_bot_has_its_own_figure():
+    text = CASE.read_text().replace("C16 bot xp 0.25f", "C16 bot xp 2.25f")
+    figures = x_coupling.measure(text)
+    assert figures["xp_bot_ff"] == pytest.approx(2.3)
+    assert figures["xp_coupling_ff"] == pytest.approx(0.12)
+    assert figures["x_coupling_ff"] == pytest.approx(0.18)
+
+
 def test_doubled_coupling_is_seen():
     text = CASE.read_text().replace("C3 x oa 0.1f", "C3 x oa 0.2f")
     assert x_coupling.measure(text)["x_coupling_ff"] == pytest.approx(0.28)
@@ -64,6 +106,30 @@ def test_missing_array_fails():
         x_coupling.measure(text)
 
 
+def test_missing_cf_p_fails():
+    text = CASE.read_text().replace("X21 xp vref", "X21 xp botn")
+    with pytest.raises(NetlistError, match="cf_p"):
+        x_coupling.measure(text)
+
+
+def test_garbled_xp_capacitance_fails():
+    text = CASE.read_text().replace("C10 xp oa 0.04f", "C10 xp oa 0.04z")
+    with pytest.raises(NetlistError, match="unit"):
+        x_coupling.measure(text)
+
+
+def test_garbled_xp_bot_fails():
+    text = CASE.read_text().replace("+ bot 50a", "+ bot fifty")
+    with pytest.raises(NetlistError):
+        x_coupling.measure(text)
+
+
+def test_short_xp_bot_line_fails():
+    text = CASE.read_text().replace("+ bot 50a", "+ bot")
+    with pytest.raises(NetlistError, match="too short"):
+        x_coupling.measure(text)
+
+
 def run_script(environment):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "x_coupling.py")], env=environment,
                           capture_output=True, text=True)
@@ -73,6 +139,8 @@ def test_command_prints_figures():
     run = run_script({**os.environ, "SIGNOFF_NETLIST": str(CASE)})
     assert run.returncode == 0
     assert "x_coupling_ff = 0.18" in run.stdout
+    assert "xp_coupling_ff = 0.12" in run.stdout
+    assert "xp_bot_ff = 0.3" in run.stdout
 
 
 def test_command_without_netlist_fails():

@@ -1,7 +1,7 @@
 mobsca output noise in each clock phase, with the noise spectra written for the plots
 .param vdd=1.8 vin=0.05
 .option sparse
-.include benches/mobsca_open.spice
+.include cells/mobsca.spice
 
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,5 @@
-* hand-made extracted core for the x_coupling tests: 10 Cin units, 1 Cf unit, known couplings
-.subckt core vdd vss inp inn vref vbp out oo oa p1 p1b p1e p1eb p2 p2b
+* hand-made extracted core for the x_coupling tests: 10 Cin, 1 Cf, 10 Cin_n and 1 Cf_p units, known couplings
+.subckt core vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b
 X0 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X1 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X2 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -11,6 +11,17 @@ X7 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X8 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X9 x bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X10 x y sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X11 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X12 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X13 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X14 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X15 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X16 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X17 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X18 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X19 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X20 xp botn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+X21 xp vref sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 C0 x bot 60f
 C1 bot x 39f
 C2 x y 9.95f
@@ -20,4 +31,15 @@ C5 x
 + out 0.02f
 C6 oa out 5f
 C7 y vss 3.3f
+C8 xp botn 80f
+C9 xp vref 8.03f
+C10 xp oa 0.04f
+C11 oo xp 0.02f
+C12 xp out 0.01f
+C13 y xp 0.05f
+C14 x xp 0.3f
+C15 x botn 0.2f
+C16 bot xp 0.25f
+C17 xp
++ bot 50a
 .ends core
