@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout crossings plots records datasheet pytest signoff test clean
+.PHONY: all setup demo sim tables layout crossings ripple-paths plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -41,6 +41,11 @@ crossings: layout
 	done) & \
 	wait
 	@cat build/crossings.log
+
+# the supply-ripple paths of doc/ripple.rst, by hand on the schematic, at every corner
+RIPPLE_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
+ripple-paths:
+	signoff sim signoff/paths/paths.toml supply_paths --corner $(RIPPLE_CORNERS) -j 5 --out build/ripple_paths
 
 # the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
 # Each signoff sim empties its bench's folder, so a bench's corners go in one call.

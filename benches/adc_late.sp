@@ -2,6 +2,9 @@ mobsca out as the ADC reads it, with its switch opening before, at and after the
 .param vdd=1.8
 .include cells/mobsca.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 * supply and references
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35

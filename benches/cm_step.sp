@@ -2,14 +2,17 @@ mobsca common-mode step: both inputs step by 10 mV in mid hold phase
 .param vdd=1.8
 .include cells/mobsca.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35
 rref vref_s vref 100
 
-* 50 mV between the inputs throughout, with both inputs 10 mV higher from 7.5 us
-vinp inp_s 0 pwl(0 0.05 7.5u 0.05 7.501u 0.06 9u 0.06)
+* 50 mV between the inputs throughout, with both inputs 10 mV higher from 5.5 us
+vinp inp_s 0 pwl(0 0.05 5.5u 0.05 5.501u 0.06 7u 0.06)
 rinp inp_s inp 100
-vinn inn_s 0 pwl(0 0 7.5u 0 7.501u 0.01 9u 0.01)
+vinn inn_s 0 pwl(0 0 5.5u 0 5.501u 0.01 7u 0.01)
 rinn inn_s inn 100
 
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
@@ -28,13 +31,13 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .control
 set num_threads=1
 save v(out)
-tran 1n 8.1u 0 5n
+tran 1n 6.1u 0 5n
 
 * out at the end of the hold phase before the step and of the one with the step in it
 let before = -1
 let after = -1
-meas tran before find v(out) at=5.99u
-meas tran after find v(out) at=7.99u
+meas tran before find v(out) at=3.99u
+meas tran after find v(out) at=5.99u
 if before < 0 or after < 0
   echo "ERROR: out was not read"
   quit 1

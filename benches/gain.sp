@@ -2,6 +2,9 @@ mobsca gain bench: 100 mV for six cycles, then a step down to 50 mV for four
 .param vdd=1.8
 .include cells/mobsca.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 * supply and references
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35

@@ -2,6 +2,9 @@ mobsca input-referred offset after autozero, one mismatch sample a run
 .param vdd=1.8
 .include cells/mobsca.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 vdd vdd 0 {vdd}
 vref vref_s 0 0.35
 rref vref_s vref 100

@@ -2,6 +2,9 @@ mobsca ground ripple: 10 mV pp on both inputs at three frequencies, each copy ag
 .param vdd=1.8
 .include benches/ripple_copy.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 vdd vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 vadc adc_s 0 pulse(0 {vdd} 1u 1n 1n 994n 2u)

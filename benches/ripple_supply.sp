@@ -2,6 +2,9 @@ mobsca supply ripple: 50 mV pp on vdd at three frequencies, each copy against a 
 .param vdd=1.8
 .include benches/ripple_copy.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 * The clock and the ADC switch come from the quiet supply, as from other blocks of the chip.
 vdd vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)

@@ -2,6 +2,9 @@ mobsca output shift between the ends of the supply range at a fixed 50 mV input
 .param vdd=1.8
 .include cells/mobsca.spice
 
+* KLU runs the whole-circuit transient about a third faster than the default solver
+.option klu
+
 * one amplifier at 1.62 V and one at 1.98 V, each with its own clock and ADC load
 vlow vlow 0 1.62
 vhigh vhigh 0 1.98

@@ -3,7 +3,7 @@
 .subckt bias vdd vss vbp
 
 * diode of one unit, about 12 uA at tt, mirrored by the OTA (its units are w=32 l=2)
-* The OTA's 80 source units hang about 60 pF of gate on vbp, which holds it through the output
+* The OTA's current sources hang about 35 pF of gate on vbp, which holds it through the output
 * steps, so the reference needs no more than one unit.
 xm1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 

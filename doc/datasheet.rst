@@ -24,17 +24,27 @@ In the hold phase (clk high) the bottom plate of Cin moves to inn, y joins the O
 oa settles to vref + (Cin/Cf)(inp - inn). S5 joins oa to out in the hold phase only, so the ADC's
 capacitor never meets x.
 
+The OTA's other input, xp, carries a copy of the x network: Cin_n follows inn through an always-on
+copy of S1, Cf_p sits on vref, and S_p, a copy of the S_az T, holds xp at vref in the autozero
+phase and opens with S_az. Both inputs are therefore frozen at the fall of p1e, and a change of
+inn after that edge reaches x and xp alike, so a ripple shared by both inputs, such as ground
+bounce at the sense resistor, does not reach the output (Converter ripple, below).
+
 ::
 
            S1 (p1)
-   inp ──────o/o──┐             Cin (30 units)
+   inp ──────o/o──┐             Cin (40 units)
                   ├── bot ──────┤├──────┐
    inn ──────o/o──┘                     │
            S2 (p2)                      x ──────────── vm (-) ┐
                                 Cf      │                     OTA ── oa ──┬── o/o (S5, p2) ── out
-                   y ───────────┤├──────┘   vref ──── vp (+) ┘            │
-   vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ─────────────────────────────┤
-                           x ── o/o (S_az, p1e) ──────────────────────────┘
+                   y ───────────┤├──────┘              ┌─ vp (+) ┘         │
+   vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ──────────┼──────────────────┤
+                           x ── o/o (S_az, p1e) ───────┼──────────────────┘
+                                                       xp
+   inn ── S1 copy ── botn ── Cin_n (40 units) ─────────┤
+   vref ──────────────────── Cf_p (4 units) ───────────┤
+   vref ── xrp ── o/o (S_p, p1e) ──────────────────────┘
    clk ── clkgen ── p1, p1e, p2 and complements     bias ── vbp ── OTA
 
 .. image:: core_layout.png
@@ -85,6 +95,34 @@ ADC switch that opens at the fall of clk instead of 5 ns before it holds within 
 value (row adc_edge), and one that opens 20 ns after the fall holds 10 mV to 18 mV too high at
 full scale (bench adc_late).
 
+Both inputs are sampled at the fall of p1e, a fixed delay after the rise of clk. The differential
+ripple of the sense voltage itself, the converter inductor's current ripple across the sense
+resistor, is sampled like the signal, so a converter clocked from the same source as clk should
+place that instant at the middle of its on-time or off-time, where a triangular ripple equals its
+mean. A converter clocked at a multiple of 500 kHz then puts the same value of its ripple into
+every reading, and that value is zero at the middle of a ramp. The delay is given by the clock
+bench (``sampling_ns``, row sampling_instant, 2 ns to 15 ns), with clk driven through 200 ohm
+and 1 ns edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - rise of clk to the fall of p1e (ns)
+     - 4.57
+     - 7.11
+     - 3.00
+     - 5.31
+     - 5.56
+
+These come from the clock generator's schematic, which stays a schematic in every run, so the
+extracted and schematic figures are the same.
+
 Operating conditions
 --------------------
 
@@ -131,12 +169,33 @@ doc/datasheet_tables.py from those runs.
 The stretch goals are 0.3 % of gain error at tt, which is met, and 800 uV of noise, which is
 missed (see Open items).
 
+Converter ripple
+----------------
+
+A ripple that inp and inn share (ground bounce between the sense resistor's ground and vss) and
+a ripple on vdd both reach the output only through the mismatch of the x and xp networks and the
+OTA's common-mode and supply rejection. The ripple benches run four copies of the whole amplifier
+side by side with the gain bench's sources, clock and ADC load, one quiet and three rippled, at
+0.5625, 1.5625 and 3.0625 MHz. Each frequency lies 62.5 kHz above a multiple of the 500 kHz
+sample rate, so eight hold phases see the ripple at eight phases 45 degrees apart, and the table
+gives the largest difference of out from the quiet copy over those eight phases, 50 mV in, on the
+extracted core (``ripple_ground``, ``ripple_supply``; rows ripple_ground and ripple_supply, at
+most 1 mV). In the supply benches the clock and the ADC switch come from the quiet supply.
+
+.. include:: ripple_table.rst
+
+Both inputs stepping together by 10 mV in mid hold phase move the output by the mismatch of the
+two networks (row cm_step, within 0.5 mV as the mean and three sigma of 20 mismatch samples at
+tt). Without the balanced input, 10 mV pp of ground ripple at 0.75 MHz moved the output by 71 mV,
+and 50 mV pp of supply ripple at 2.3 MHz by 8.1 mV. The design note on converter ripple gives the
+charge equations of the balanced input and the supply's ripple path by path.
+
 Noise
 -----
 
-The output noise is the sum of two independent parts. In the autozero phase the charge frozen on x
-when S_az opens carries the noise of every device in the unity-gain loop, and reaches the output
-divided by Cf. In the hold phase the ADC samples the OTA's output noise directly. Both parts are
+The output noise is the sum of two independent parts. In the autozero phase the charges frozen on x
+and xp when S_az and S_p open carry the noise of every device in the unity-gain loop and in xp's
+hold path, and reach the output as (Q_x - (C_x/C_xp) Q_xp)/Cf. In the hold phase the ADC samples the OTA's output noise directly. Both parts are
 integrated from 1/(pi T) = 159 kHz to 1 GHz, because below that band the autozero cancels what the
 two phases share, which is where the flicker noise lives.
 
@@ -151,8 +210,9 @@ this part.
 
 The budget below puts each term of the model beside the same group of devices in the transistor
 estimate, at 125 C on the extracted core. The first stage is the input pair, the mirror and the
-tail, the second stage is its NMOS and its current source, and the switches and sources are every
-switch of the core and the three 100 ohm source resistors. The transistor groups carry their flicker
+tail, the second stage is its NMOS and its current source, and the switches and sources are the
+switches on the x side and the 100 ohm inp source. S_p with its resistor, the vref source and the
+inn source with the copy of S1 are the xp loop's groups. The transistor groups carry their flicker
 parts, which the model gives apart.
 
 .. include:: noise_table.rst
@@ -167,7 +227,9 @@ bandwidth. The first-stage closed form, (1/beta)^2 2 gamma (1 + gm_load/gm_in) k
 third low, because the loop peaks near its crossover. The second stage's term, about
 gamma (1 + gm_source/gm_second) kT C_x/Cf^2, has no first-stage gain in front of it, because in
 unity gain the loop's bandwidth reaches the second stage's own pole. That term and Rz are why the
-array is 30:3 units rather than 20:2 (doc/noise_budget.rst).
+array is 40:4 units rather than 20:2 (Noise budget, in the design notes). The xp loop freezes
+about kT C_xp of charge on xp, which reaches the output as sqrt(kT/C_xp) C_x/Cf, 302 uV at ff_cold
+and 125 C.
 
 Gain error and linearity
 ------------------------

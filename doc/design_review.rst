@@ -5,8 +5,10 @@ The plan was reviewed against the specification before any circuit was built. Co
 were worked through it at the worst corner, and each case below failed on the plan as first
 written, so the plan was changed before design work started. Cases 8 and 9 came from a second
 reading of the revised plan. Cases 10 to 16 were measured on the first cut, all five blocks in
-transistors, and were fixed in the next design step. The last column names the bench, row or run
-that covers the case.
+transistors, and were fixed in the next design step. Cases 17 to 25 come from the review of the
+drawn core and of the plan for converter ripple: 17 to 20 were measured or read on the drawn core,
+and 21 to 25 come from hand analysis of the plan on the model's small-signal network, with 24 also
+run. The last column names the bench, row or run that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +144,73 @@ that covers the case.
      - A 22-unit tail, and the bias made stiff enough that vbp settles within the phase.
      - ``settling`` holds a hold phase 1 us longer and prints the difference of the two gain
        errors. The row ``settling``, within 0.05 %.
+   * - 17
+     - 10 mV pp on inp and inn together at 0.75 MHz moved out by 71 mV at tt, ss_hot and ff_hot,
+       because inp was frozen when S_az opened and inn was read about 1 us later.
+     - high
+     - The balanced input: xp carries a copy of the x network (Cin_n behind an always-on copy of
+       S1, Cf_p and S_p), so both inputs are frozen at the fall of p1e (doc/ripple.rst).
+     - ``ripple_ground`` at every corner (row ``ripple_ground``, 1 mV), and ``cm_step`` with 20
+       mismatch samples at tt (row ``cm_step``, 0.5 mV).
+   * - 18
+     - 50 mV pp on vdd at 2.3 MHz moved out by 8.1 mV at tt. The DC supply row did not see it.
+     - high
+     - Each path was isolated by a run (doc/ripple.rst). The OTA's own path dominated at ff_hot,
+       where xm1 had 55 mV over its vdsat, and was cut by the mirror at w=180 l=2.
+     - ``ripple_supply`` at every corner (row ``ripple_supply``, 1 mV), and the path runs
+       (``make ripple-paths``) in the design notes.
+   * - 19
+     - The margins on the extracted core were thin: 63.1 deg in the autozero loop at ff_cold,
+       0.94 mW of power, 1054 uV of noise before the balanced input added its own.
+     - medium
+     - The bias reference went from four diode units to one, because vbp holds through the output
+       steps on the OTA's own 60 pF of gate. The 40:4 array pays for the xp loop's noise, and the
+       shorter mirror lifts its pole, which gave back autozero margin.
+     - Rows ``pm_autozero_margin`` (63 deg, every corner), ``power_margin`` (0.9 mW, tt) and
+       ``noise_margin`` (1080 uV, every corner), and the crossing runs (doc/crossings.rst).
+   * - 20
+     - cells/mobsca.spice joined core, bias and clkgen with no load on vbp or the six clock lines,
+       none of which is drawn.
+     - medium
+     - Each top-level wire has an estimated load from its length in the floor plan (vbp 200 um,
+       clock lines 150 um each, at 0.1 fF/um), and vrefp is listed as a new core port.
+     - Every whole-circuit row.
+   * - 21
+     - inp reached Cin through S1 while inn reached Cin_n directly, and x was held in the autozero
+       phase by the OTA loop through the S_az T while xp was held by a plain switch. With perfect
+       capacitors, 10 mV pp at 3.1 MHz on both inputs still moved out by 0.77 mV at tt.
+     - high
+     - An always-on copy of S1 in front of Cin_n, and S_p as a copy of the whole S_az T with its
+       dummy and a poly resistor (xrp, l=1.6) chosen by a sweep to match x's hold impedance.
+     - ``ripple_ground`` at every corner, up to 3.0625 MHz. The resistor's sweep is in
+       doc/ripple.rst.
+   * - 22
+     - Scaling the whole xp network for less noise would scale the pair's gate with it, although
+       x and xp moving together see only Cgs (1 - a) each. At twice the network, the 10 mV step
+       would move out by about 2.6 mV.
+     - high
+     - The xp network is an exact copy of the x network (40 and 4 units, the same switches), so
+       no part of it needs scaling. The noise is paid for by the 40:4 array on both sides instead.
+     - ``cm_step`` with 20 mismatch samples at tt. The planted fault ``cf_p_three_units`` (Cf_p
+       one unit short) must fail it.
+   * - 23
+     - The autozero-phase noise probe read the current through S_az only, so it could not see the
+       charge that S_p freezes on xp, about 355 uV at ff_cold and 125 C.
+     - medium
+     - S_p's reference side is the core port vrefp, joined to vref at the top level. The probe
+       integrates the currents through S_az and S_p with weights 1 and -C_x/C_xp, the weight
+       measured by the bench with x and xp moving together. The model carries the xp network.
+     - ``noise`` (rows ``noise`` and ``noise_margin``) at every corner, and ``model_noise``.
+   * - 24
+     - 1.5 MHz is 3 fs, so every hold phase saw the ripple at one phase, and the reading depended
+       on where the bench's timing put it.
+     - medium
+     - Ripple at 0.5625, 1.5625 and 3.0625 MHz, fs/8 above a multiple of fs, read over eight hold
+       phases 45 degrees apart.
+     - ``ripple_ground`` and ``ripple_supply``.
+   * - 25
+     - With xp floating in the hold phase, the operating point of the hold-phase .noise and .ac
+       benches left xp to leakage and gmin, and the noise bench's 10 mV check stopped the run.
+     - medium
+     - A bench-only 1 GH path from vref to xp, open across the band, as x has its own.
+     - ``noise``, ``loop_hold`` and ``core_hold`` at every corner, which print v(xp) beside v(x).

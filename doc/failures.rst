@@ -386,3 +386,66 @@ The model fault first dropped the autozero-phase second stage alone. With the mo
 that leaves it 15 % to 21 % under the transistors, so model_noise would have caught it at ff_hot
 only, by 0.7 %. The fault now drops the second stage together with its nulling resistor Rz, as a
 one-stage analysis of the autozero loop would, which reads 22 % to 27 % low at every corner.
+
+Common-mode rejection of the OTA at ff_hot
+------------------------------------------
+
+The first copy of the x network on xp, with the OTA as it was (mirror w=105 l=4), met 1 mV of
+ground and supply ripple at tt, ss_hot, ff_cold and ss_cold on the schematic, but gave 5.7 mV of
+ground ripple and 6.8 mV of supply ripple at ff_hot. A pair of copies side by side showed x and
+xp moving together by up to 9 mV in the hold phase, as they should, with x - xp following that
+movement by 4.5 %. An .ac run of the OTA alone gave 26 dB of common-mode rejection at ff_hot,
+flat from 1 kHz to 10 MHz, against 55 dB at tt. The cause is xm1's drain headroom: d1 sits at the
+mirror's Vgs (0.63 V there), the tail at 0.91 V, and xm1 had 55 mV over its vdsat, so its output
+conductance was 3.6 times xm2's. Raising the inputs' common-mode level to 0.5 V gave 40 dB, a
+26 % smaller tail 32 dB, and a shorter mirror of the same ratio (w=52 l=1) 33 dB. A mirror of
+lower density was the fix: w=150 l=2 gave 42 dB and w=210 l=2 49 dB at ff_hot. Either cost 80 uV
+to 110 uV of noise at ff_cold and 125 C on the 30:3 array (1174 uV and 1201 uV), because the
+mirror's gm rose. The kept mirror is w=180 l=2 with the 40:4 array (next entry): 44 dB at ff_hot,
+0.67 mV of ground ripple and 0.85 mV of supply ripple there on the schematic.
+
+Noise of the shorter mirror, paid by a 40:4 array
+-------------------------------------------------
+
+With the shorter mirror and the xp loop on the 30:3 array, the noise at ff_cold and 125 C was
+1174 uV (w=150 l=2) and 1201 uV (w=210 l=2) on the schematic, over the 1080 uV that we keep as
+margin. Cc at 14.6 pF brought it to 1109 uV to 1154 uV for mirrors from w=157 l=3 to w=210 l=2,
+but the gain error at ss_hot grew from about -0.35 % to -0.48 % and -0.53 %, because the hold phase
+settled more slowly. The 40:4 array (both networks) lowered every term that x and xp
+sample, by Cf against C_x: 1006 uV to 1031 uV for mirrors from w=150 to w=210 l=2, with Cc at
+11.9 pF. The larger array costs area (88 active units) and autozero margin (67 deg at ff_cold on
+the schematic with w=180), and slowed the hold phase at ss_hot to -0.045 % of the settling row's
+0.05 %. A 25-unit tail (from 23) brought that back to -0.026 % at 66 deg and 1025 uV.
+
+The first quad-less array plan
+------------------------------
+
+The first drawing of the 88 units alternated Cin and Cin_n in a checkerboard, with Cf and Cf_p
+round the centre. On the extracted core that gave 16.8 fF from xp to bot, which works like a
+negative piece of Cin (0.2 % of gain), 0.98 fF from xp to y (0.12 % of gain) and 0.23 fF from x to
+y beyond Cf's share, over the 0.2 fF of the x_coupling row. The array is now a cross-coupled quad:
+the x network in two opposite quadrants, the xp network in the other two, a dummy row and column
+between them, and Cf and Cf_p placed so that each faces its own network's units. Every group's
+centroid is still at the centre, and the figures are 0.008 fF, 0.017 fF and 0.017 fF.
+
+Bias reference of one unit
+--------------------------
+
+The bias reference went from four diode units to one, to save 66 uA of the power. Scaling the
+reference resistor by four (l=7.9 to 31.6) gave 13.4 uA a unit at tt instead of 11.7 uA, because
+the resistor's heads do not scale, and the OTA's currents rose with it, so the power fell by only
+13 uW. At l=35 the unit is 11.8 uA and the power is 0.82 mW with the 23-unit tail. The four units
+had been chosen so that vbp recovers within the hold phase from the output steps' kicks. With one
+unit, a trial with six 30 um MIM units (10.9 pF) from vbp to vdd gave the same gain error, memory
+and settling as the unit alone within 0.01 %, and the same supply ripple within 0.02 mV, because
+the OTA's current sources already hang about 35 pF of gate on vbp (.ac at tt). No decoupling
+capacitor was kept.
+
+Planted model fault no longer caught
+------------------------------------
+
+With the 40:4 array the second stage and Rz carry a smaller share of the autozero-phase noise, so
+the model without them reads only 12 % to 17 % low, inside model_noise's 20 % (it read 17 % to
+25 % low on the 30:3 array with the balanced input). The fault stays as a listed miss. A second
+model fault, which reads the autozero phase's noise at the OTA output as if it were the hold
+phase and so misses the C_x/Cf that the frozen charge carries, reads 66 % low at tt and is caught.

@@ -30,8 +30,15 @@ With C_x = Cin + Cf + Cp and beta = Cf / C_x, the terms that we expect are these
 The first stage follows Cc, as planned. The second stage and Rz do not. In unity gain the loop's
 bandwidth reaches the second stage's own pole, so their noise lands on oa without the first
 stage's gain in front of it, and the capacitance that sets it is C_x. That is why Cin and Cf went
-from 20:2 to 30:3 units. Cf grew against C_x (4.4 pF to 6.2 pF), and every term that x samples
-fell by the same ratio.
+from 20:2 to 30:3 units and then to 40:4. Cf grew against C_x, and every term that x samples fell
+by the same ratio.
+
+The balanced input adds a loop of its own (Converter ripple, in the design notes). In the
+autozero phase S_p, its resistor xrp, the vref source and the inn source freeze about kT C_xp of
+charge on xp, which reaches the output as sqrt(kT / C_xp) C_x / Cf. That is 302 uV at ff_cold and
+125 C with the 40:4 array, and it was 352 uV with 30:3. The inn source's noise cancels only in the
+hold phase, where it reaches x and xp together. The noise bench reads the autozero phase's charge
+as (Q_x - (C_x / C_xp) Q_xp) / Cf, from the currents through S_az and S_p.
 
 Contributions at ff_cold and 125 C
 ----------------------------------
@@ -39,8 +46,8 @@ Contributions at ff_cold and 125 C
 The figures below come from a scratch copy of the ``noise`` bench that keeps every device's
 integrated contribution (``noise ... 1`` with ``setplot noise2``), run on the schematic at ff_cold
 and 125 C and read with the noise-contribution script of the design tools. The bench itself,
-``signoff sim signoff/mobsca_schematic.toml noise --corner ff_cold``, gave the same totals:
-997 uV in the autozero phase, 248 uV in the hold phase and 1027 uV in all. Each line is the root
+``signoff sim signoff/mobsca_schematic.toml noise --corner ff_cold``, gives the same totals:
+989 uV in the autozero phase, 271 uV in the hold phase and 1025 uV in all. Each line is the root
 of the group's share of its phase's power.
 
 .. list-table::
@@ -50,50 +57,65 @@ of the group's share of its phase's power.
      - Devices
      - Autozero phase (uV)
      - Hold phase (uV)
-   * - second stage
-     - xm6, xm7, xm8
-     - 601
-     - 147
    * - mirror
      - xm3, xm4
-     - 516
-     - 131
+     - 645
+     - 185
+   * - second stage
+     - xm6, xm7, xm8
+     - 463
+     - 142
    * - input pair
      - xm1, xm2
-     - 389
-     - 107
+     - 377
+     - 112
    * - nulling resistor
      - Rz
-     - 325
-     - 55
-   * - switches
-     - S_az, S1 and the rest of swnet
-     - 202
-     - 39
+     - 252
+     - 54
+   * - S_p and its resistor
+     - xpazn, xpaz2n, xpdmn, xrp and the rest of S_p's T
+     - 218
+     - 0
+   * - x-side switches and the inp source
+     - S_az's T, S1 to S5, 100 ohm on inp
+     - 215
+     - 42
+   * - inn source and the S1 copy
+     - 100 ohm on inn, xs1cn, xs1cp
+     - 175
+     - 28
+   * - vref source
+     - 100 ohm on vref
+     - 97
+     - 3
    * - tail
      - xmt, xmu
-     - 181
-     - 33
-   * - source resistors
-     - inp and vref, 100 ohm each
-     - 176
-     - 42
-   * - bias and the rest
+     - 94
+     - 28
+   * - bias, clock generator and the rest
      -
-     - 77
-     - 62
+     - 22
+     - 26
    * - phase total
      -
-     - 997
-     - 248
+     - 989
+     - 271
+
+The three groups of the xp loop add up to 295 uV against the closed form's 302 uV. The mirror is
+the largest group, because its density was lowered (w=180 l=2) to keep the input pair saturated at
+ff_hot, which the balanced input needs for its common-mode rejection (Converter ripple, in the
+design notes). At w=105 l=4 and 30:3 the mirror gave 516 uV, and the shorter mirror on the 30:3
+array took the total to 1174 uV to 1201 uV, over the margin below. The 40:4 array pays for both
+the mirror and the xp loop: the total is 1025 uV, against 1092 uV for the first copy of the x
+network with 30:3.
 
 The flicker terms (the .1overf parts) are each 0.1 % of the autozero phase's power or less in
-this band, so they are left in "the rest". The limit is 1200 uV, and we keep 10 % margin on the
-schematic (1080 uV), because the drawn core adds capacitance on x and oa. The extracted core gives
-1054 uV at the same corner (``noise`` in ``signoff/mobsca.toml``), with C_x at 6.74 pF against
-6.32 pF on the schematic. The stretch goal of 800 uV would need about 40 % less noise power, most
-of it from the second stage and the mirror, for example a larger Cf against C_x at the cost of
-area and settling. No attempt at it was made in this step, and it stays open.
+this band, so they are left in "the rest". The limit is 1200 uV, and we keep 10 % margin, that is
+at most 1080 uV, at every corner on the extracted core (row noise_margin). The extracted core
+gives EXTRACTED_NOISE at the same corner (``noise`` in ``signoff/mobsca.toml``). The stretch goal
+of 800 uV would need about 40 % less noise power, most of it from the mirror and the second stage.
+No attempt at it was made in this step, and it stays open.
 
 The model
 ---------

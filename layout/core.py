@@ -19,6 +19,11 @@ GAP_OTA = 10.0            # swnet to ota: the xp jog, vdd and vss
 SHIELD = 1.15             # half width of a vss shield under x or xp
 LINE = 0.4
 
+# x's route round the array carries about 30 fF more than xp's, which turns a common-mode step
+# into an output error. A metal-4 plate on xp over vss, about 0.8 fF per um, makes up the difference.
+XP_TRIM_LENGTH = 33.0
+XP_TRIM_WIDTH = 8.0
+
 
 def moved(rects, dx, dy):
     return [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in rects]
@@ -74,6 +79,13 @@ def draw(library):
         band_y = middle(switches[net][0][1])[1]
         shielded(core, [(array_right - 0.5, exit_y), (column, exit_y), (column, band_y), (switch_dx + 0.5, band_y)], 1.0,
                  head=1.35)
+
+    # xp trim plate, right of the xp column where nothing moves
+    xp_exit = middle(array["xp"][0][1])[1]
+    kit.rect(core, MET4, column, xp_exit - XP_TRIM_WIDTH / 2, column + XP_TRIM_LENGTH, xp_exit + XP_TRIM_WIDTH / 2)
+    kit.rect(core, MET3, column, xp_exit - XP_TRIM_WIDTH / 2 - 1.0, column + XP_TRIM_LENGTH + 1.0,
+             xp_exit + XP_TRIM_WIDTH / 2 + 1.0)
+
     vm = amplifier["vm"][0][1]
     vp = amplifier["vp"][0][1]
     x_y = middle(switches["x"][1][1])[1]

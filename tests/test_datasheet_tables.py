@@ -53,3 +53,29 @@ def test_missing_figure_names_the_run(tmp_path):
     assert figures["model_noise_uv"] == pytest.approx(820.5)
     with pytest.raises(datasheet_tables.MissingRun, match="model_pm_hold_deg"):
         figures["model_pm_hold_deg"]
+
+
+def ripple_logs(tmp_path, skip=None):
+    for bench in ("ripple_ground", "ripple_supply"):
+        for index, corner in enumerate(datasheet_tables.CORNERS):
+            folder = tmp_path / bench / corner
+            folder.mkdir(parents=True)
+            lines = [f"{bench}_mv_{tag} = {0.1 * (index + 1) + 0.01 * number:.3f}"
+                     for number, (tag, _) in enumerate(datasheet_tables.RIPPLE_TAGS)
+                     if (bench, corner, tag) != skip]
+            (folder / "run.log").write_text("quiet = 0.85\n" + "\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_ripple_table_by_corner_and_frequency(tmp_path):
+    lines = datasheet_tables.ripple_table(ripple_logs(tmp_path))
+    rows = "\n".join(lines)
+    # ground at 3.0625 MHz: 0.12 at tt, up to 0.52 at ff_hot
+    start = rows.index("3.0625 MHz")
+    assert rows[start:].split("\n")[1:6] == ["     - 0.12", "     - 0.22", "     - 0.32", "     - 0.42", "     - 0.52"]
+
+
+def test_ripple_table_missing_figure_fails(tmp_path):
+    folder = ripple_logs(tmp_path, skip=("ripple_supply", "ff_hot", "1p5625"))
+    with pytest.raises(datasheet_tables.MissingRun, match="ripple_supply_mv_1p5625"):
+        datasheet_tables.ripple_table(folder)

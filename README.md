@@ -10,16 +10,26 @@ samples inp and the bottom plate of Cf (y) sits at vref. In the hold phase (clk 
 plate of Cin moves to inn, y joins the OTA output oa, and oa settles to
 vref + (Cin/Cf)(inp - inn). S5 joins oa to out in the hold phase only.
 
+The OTA's other input, xp, carries a copy of the x network, so both inputs are frozen at one
+edge, the fall of p1e. Cin_n follows inn through an always-on copy of S1, Cf_p sits on vref, and
+S_p, a copy of the S_az T behind a small poly resistor, holds xp at vref in the autozero phase.
+A ripple that inp and inn share, such as ground bounce at the sense resistor, then reaches x and
+xp alike and cancels at the output.
+
 ```
          S1 (p1)
- inp ──────o/o──┐             Cin (30 units)
+ inp ──────o/o──┐             Cin (40 units)
                 ├── bot ──────┤├──────┐
  inn ──────o/o──┘                     │
          S2 (p2)                      x ──────────── vm (-) ┐
                               Cf      │                     OTA ── oa ──┬── o/o (S5, p2) ── out
-                 y ───────────┤├──────┘   vref ──── vp (+) ┘            │
- vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ─────────────────────────────┤
-                         x ── o/o (S_az, p1e) ──────────────────────────┘
+                 y ───────────┤├──────┘              ┌─ vp (+) ┘         │
+ vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ──────────┼──────────────────┤
+                         x ── o/o (S_az, p1e) ───────┼──────────────────┘
+                                                     xp
+ inn ── S1 copy ── botn ── Cin_n (40 units) ─────────┤
+ vref ──────────────────── Cf_p (4 units) ───────────┤
+ vref ── xrp ── o/o (S_p, p1e) ──────────────────────┘
  clk ── clkgen ── p1, p1e, p2 and complements     bias ── vbp ── OTA
 ```
 
@@ -108,13 +118,13 @@ connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV to
 
 | Block | File | Content |
 |---|---|---|
-| ota | cells/ota.spice | LVT PMOS pair with an LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
-| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, and the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase |
-| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF, Cin = 30 and Cf = 3 |
-| core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo) and the switch side (oa) as separate ports |
-| bias | cells/bias.spice | beta-multiplier reference of four diode units with a poly resistor, and a start-up that turns itself off |
+| ota | cells/ota.spice | LVT PMOS pair with a low-density LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
+| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase, and on xp an always-on copy of S1 and S_p, a copy of the S_az T behind the poly resistor xrp |
+| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF: Cin = 40 and Cf = 4 on x, Cin_n = 40 and Cf_p = 4 on xp |
+| core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo), the switch side (oa) and S_p's reference side (vrefp) as separate ports |
+| bias | cells/bias.spice | beta-multiplier reference of one diode unit with a poly resistor, and a start-up that turns itself off |
 | clkgen | cells/clkgen.spice | cross-coupled NOR non-overlap generator with delay chains and drivers |
-| mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen, with oo and oa on one net |
+| mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen with estimated loads on the wires between them: mobsca_open with oo, oa and vrefp apart for the loop and noise benches, and mobsca with them joined |
 
 Devices were sized from gm/ID and inverter delay tables that tables/ builds with ngspice sweeps of
 the kit's devices at the four first corners (`make tables`). tables/summary.csv is a small extract
@@ -126,9 +136,11 @@ of them, written by tables/summary.py.
 own generators draw the kit devices (transistors, MIM units and the poly resistor), and
 layout/kit.py places them and draws contact stacks, wires and labels. Each block has its own
 script (caparray.py, swnet.py, ota.py), and core.py places the three and wires them. The array is
-common-centroid with Cf's three units in the middle row and a ring of dummy units tied to vss. The
-input pair and the mirror are drawn ABBA with dummy fingers. x runs alone on metal 4, over a vss
-shield, from the array through the switch network to the OTA's input.
+a cross-coupled quad inside a ring of dummy units tied to vss: the x network fills two opposite
+quadrants and the xp network the other two, with a dummy row and column between them, so every
+group's centroid is at the centre while no xp plate faces a bot or y plate. The input pair and the
+mirror are drawn ABBA with dummy fingers. x and xp each run alone on metal 4, over a vss shield,
+from the array through the switch network to the OTA's inputs.
 
 ![drawn core](doc/core_layout.png)
 
@@ -146,15 +158,24 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
     make test    # the Python tests, signoff run on every configuration, then the open items
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
-shortest benches at the crossings outside the sign-off corners (doc/crossings.rst). `make plots`
+shortest benches at the crossings outside the sign-off corners (doc/crossings.rst).
+`make ripple-paths` runs the supply-ripple path bench on the schematic (doc/ripple.rst). `make plots`
 (after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
 datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
 that prints "name = number" lines, except x_coupling, a short script that reads the extracted
-core, and model, the model's bench. Three planted faults check that the checks catch a slip: one
-Cf unit left off x in the drawn array (LVS must fail), Cf drawn and netlisted as four units (the
-typical gain row must fail), and the model without the second stage's and Rz's noise in the
-autozero phase (model_noise must fail). Each is a patch in tests/cases/.
+core, and model, the model's bench. Five planted faults check that the checks catch a slip, each
+a patch in tests/cases/:
 
-The design notes are in doc/: datasheet.rst is the datasheet, design_review.rst holds the faults found in the plan and in the
-first cut with the runs that cover them, noise_budget.rst the noise budget, crossings.rst the
-crossing runs, and failures.rst the design failures met on the way.
+| Fault | Slip | Must fail |
+|---|---|---|
+| cf_unit_open | one Cf unit drawn without its stub to x | lvs (signoff/core.toml) |
+| cf_five_units | a Cin unit drawn and netlisted as a fifth Cf unit | gain_error_typ |
+| cf_p_three_units | one Cf_p unit drawn and netlisted as a dummy | cm_step |
+| model_autozero_at_output | the model reads the autozero phase's noise at the OTA output | model_noise |
+| model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 12 % to 17 % low |
+
+The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
+note (the balanced input's charge equations and the supply's ripple path by path),
+design_review.rst the faults found in the plan, in the first cut and in the drawn core with the
+runs that cover them, noise_budget.rst the noise budget, crossings.rst the crossing runs, and
+failures.rst the design failures met on the way.
