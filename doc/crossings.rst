@@ -20,30 +20,32 @@ run at 125 C at every crossing (``--at temp=125``).
      - Hold margin (deg)
      - Noise at 125 C (uV)
    * - ss, 1.62 V, 125 C, passives low
-     - -0.251
-     - 0.010
-     - -0.015
-     - 62.5
-     - 90.9
-     - 979
+     - -0.334
+     - 0.004
+     - 0.017
+     - 64.6
+     - 91.7
+     - 997
    * - ff, 1.98 V, -40 C, passives high
-     - -0.233
-     - 0.006
-     - 0.027
+     - -0.313
+     - 0.009
+     - -0.036
      - 70.5
-     - 92.1
-     - 909
+     - 92.5
+     - 903
    * - ff, 1.62 V, -40 C, passives low
-     - -0.222
-     - 0.007
-     - 0.011
-     - 63.1
-     - 90.6
-     - 1018
+     - -0.314
+     - 0.008
+     - 0.009
+     - 63.8
+     - 91.1
+     - 1036
 
 Every figure meets the row that holds it at the sign-off corners, and no block stopped working, so
 no crossing was added as a row. The autozero margin follows the capacitor corner more than the
-transistors: with the passives low it is 62.5 to 63.1 deg for slow and fast transistors alike,
-as at ff_cold, and with them high it is 70.5 deg. The 62.5 deg of slow transistors with the
-passives low is half a degree short of the 3 deg over the limit that we keep at the sign-off
-corners, though it meets the row.
+transistors: with the passives low it is 63.8 to 64.6 deg for slow and fast transistors alike,
+near ff_cold's 64.2 deg, and with them high it is 70.5 deg. Every crossing keeps the 3 deg over
+the limit that the row pm_autozero_margin holds at the sign-off corners. The noise at 125 C stays
+under the 1080 uV of the row noise_margin. These figures come from ``make crossings`` on the
+design with the balanced input (the 40:4 arrays on x and xp, the w=180 l=2 mirror and the 25-unit
+tail).

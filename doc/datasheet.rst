@@ -166,8 +166,8 @@ doc/datasheet_tables.py from those runs.
 
 .. include:: results_table.rst
 
-The stretch goals are 0.3 % of gain error at tt, which is met, and 800 uV of noise, which is
-missed (see Open items).
+The stretch goals are 0.3 % of gain error at tt, which is met only just (-0.29 % on the extracted
+core), and 800 uV of noise, which is missed (see Open items).
 
 Converter ripple
 ----------------
@@ -204,9 +204,9 @@ two phases share, which is where the flicker noise lives.
 
 Output noise density at ff_cold and 125 C, the noise row's worst corner (``make plots``). The solid
 lines are the transistor estimate on the extracted layout, the dashed lines the model at the same
-corner. The autozero phase's density is that of the charge on x over Cf. It stays flat to about
-40 MHz, where the unity-gain loop peaks, so it is the loop's bandwidth rather than kT/C that sets
-this part.
+corner. The autozero phase's density is that of the charges on x and xp over Cf. It stays flat to
+about 30 MHz, where the unity-gain loop peaks, so it is the loop's bandwidth rather than kT/C that
+sets this part.
 
 The budget below puts each term of the model beside the same group of devices in the transistor
 estimate, at 125 C on the extracted core. The first stage is the input pair, the mirror and the
@@ -238,12 +238,12 @@ The gain error is set by the OTA's finite gain. The OTA's input moves by the int
 between the autozero level and the output, and Cf carries that to the output with the gain 1/beta,
 so the gain error at an output is -(1/beta) times the mean of 1/A0 over the swing. A0 falls at the
 top of the output range at 1.62 V, most at ff_hot, which bends the transfer there. The hold
-phase's settling adds most at ss_hot, where the hold loop's time constant is longest (134 ns,
-against 76 ns at ff_cold): -0.06 % for a full-scale step in the model, which takes the loop as
-first order from its -3 dB frequency, against -0.035 % on the extracted core (row settling). The
-model's gain error is within 0.01 % of the extracted figure at tt, ff_cold and ss_cold, and reads
-0.06 % more negative at ss_hot and 0.12 % at ff_hot, the corners where A0 changes most across the
-output range.
+phase's settling adds most at ss_hot, where the hold loop's time constant is longest (126 ns,
+against 72 ns at ff_cold, from the model bench's closed-loop runs). The extracted core's end of
+the hold phase lies -0.043 % from the same phase held 1 us longer at ss_hot (row settling). The
+model's gain error is within 0.03 % of the extracted figure at tt, ss_hot, ff_cold and ss_cold,
+and reads 0.07 % more negative at ff_hot, the corner where A0 changes most across the output
+range.
 
 .. image:: ramp.png
    :alt: gain error and deviation from the best-fit line against input, from the model
@@ -284,7 +284,7 @@ Loop gain of both phases at ss_hot and ff_cold on the extracted layout (``make p
 between the OTA output and the switch side. The hold loop's gain falls by about 3 dB towards 10 Hz,
 where the bench's own DC path for x (1 GH in series with a source, 63 Gohm at 10 Hz) is only a few
 times Cf's impedance and carries current beside it. The hold loop crosses over near beta gm1/(2 pi
-Cc), 1 MHz to 2 MHz, with about 91 deg of margin. The autozero loop crosses over at 16 MHz to 28
+Cc), 1 MHz to 2 MHz, with about 91 deg of margin. The autozero loop crosses over at 15 MHz to 28
 MHz and has its least margin at ff_cold, where the mirror's and the second stage's own poles come
 closest to its crossover. The model's margins, from the same networks that give its noise, are in
 the results table.
@@ -338,3 +338,5 @@ How the figures were made
      - ``make plots``
    * - SNR records and the ramp
      - ``make records``
+   * - supply-ripple paths, schematic (design notes)
+     - ``make ripple-paths``

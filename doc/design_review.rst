@@ -149,14 +149,16 @@ run. The last column names the bench, row or run that covers the case.
        because inp was frozen when S_az opened and inn was read about 1 us later.
      - high
      - The balanced input: xp carries a copy of the x network (Cin_n behind an always-on copy of
-       S1, Cf_p and S_p), so both inputs are frozen at the fall of p1e (doc/ripple.rst).
+       S1, Cf_p and S_p), so both inputs are frozen at the fall of p1e (Converter ripple, in
+       the design notes).
      - ``ripple_ground`` at every corner (row ``ripple_ground``, 1 mV), and ``cm_step`` with 20
        mismatch samples at tt (row ``cm_step``, 0.5 mV).
    * - 18
      - 50 mV pp on vdd at 2.3 MHz moved out by 8.1 mV at tt. The DC supply row did not see it.
      - high
-     - Each path was isolated by a run (doc/ripple.rst). The OTA's own path dominated at ff_hot,
-       where xm1 had 55 mV over its vdsat, and was cut by the mirror at w=180 l=2.
+     - Each path was isolated by a run (Converter ripple, in the design notes). The OTA's own
+       path dominated at ff_hot, where xm1 had 55 mV over its vdsat, and was cut by the mirror
+       at w=180 l=2.
      - ``ripple_supply`` at every corner (row ``ripple_supply``, 1 mV), and the path runs
        (``make ripple-paths``) in the design notes.
    * - 19
@@ -164,7 +166,7 @@ run. The last column names the bench, row or run that covers the case.
        0.94 mW of power, 1054 uV of noise before the balanced input added its own.
      - medium
      - The bias reference went from four diode units to one, because vbp holds through the output
-       steps on the OTA's own 60 pF of gate. The 40:4 array pays for the xp loop's noise, and the
+       steps on about 35 pF of the OTA's own gate. The 40:4 array pays for the xp loop's noise, and the
        shorter mirror lifts its pole, which gave back autozero margin.
      - Rows ``pm_autozero_margin`` (63 deg, every corner), ``power_margin`` (0.9 mW, tt) and
        ``noise_margin`` (1080 uV, every corner), and the crossing runs (doc/crossings.rst).
@@ -183,7 +185,7 @@ run. The last column names the bench, row or run that covers the case.
      - An always-on copy of S1 in front of Cin_n, and S_p as a copy of the whole S_az T with its
        dummy and a poly resistor (xrp, l=1.6) chosen by a sweep to match x's hold impedance.
      - ``ripple_ground`` at every corner, up to 3.0625 MHz. The resistor's sweep is in
-       doc/ripple.rst.
+       the design note on converter ripple.
    * - 22
      - Scaling the whole xp network for less noise would scale the pair's gate with it, although
        x and xp moving together see only Cgs (1 - a) each. At twice the network, the 10 mV step

@@ -449,3 +449,12 @@ the model without them reads only 12 % to 17 % low, inside model_noise's 20 % (i
 25 % low on the 30:3 array with the balanced input). The fault stays as a listed miss. A second
 model fault, which reads the autozero phase's noise at the OTA output as if it were the hold
 phase and so misses the C_x/Cf that the frozen charge carries, reads 66 % low at tt and is caught.
+
+x and xp unbalanced in the drawing
+----------------------------------
+
+The first drawing of the quad array left x with about 30 fF more than xp, because x joins its two
+quadrants round the array's edge. On the extracted core the common-mode step read +0.28 mV at tt
+(mean of 20 samples, against +0.015 mV on the schematic), and the ground ripple at ff_hot 0.92 mV
+of its 1 mV. A metal-4 plate of 33 um by 8 um on xp over vss brought the step to +0.001 mV and the
+ripple at ff_hot to 0.63 mV.

@@ -67,7 +67,7 @@ def output_cycle():
     # oa is drawn over out, because the two are joined through S5 in the hold phase
     axes = rows[-1]
     axes.plot(time[shown], vector(data, "v(out)", where)[shown], color="tab:red", linewidth=2.5, label="out")
-    axes.plot(time[shown], vector(data, "v(xdut.oa)", where)[shown], color="tab:green", linewidth=1.2, label="oa")
+    axes.plot(time[shown], vector(data, "v(oa)", where)[shown], color="tab:green", linewidth=1.2, label="oa")
     axes.set_xlim(start, stop)
     axes.set_ylim(0, 2.0)
     axes.set_xlabel("time (us)")
@@ -113,7 +113,7 @@ def noise_density():
     corner = "ff_cold"
     temp = 125
     spectra = [
-        ("noise_autozero.raw", "autozero phase, v(q) = charge on x over Cf", "tab:blue"),
+        ("noise_autozero.raw", "autozero phase, v(q) = charges on x and xp over Cf", "tab:blue"),
         ("noise_hold.raw", "hold phase, oa", "tab:red"),
     ]
 

@@ -106,6 +106,18 @@ current into oa, which also charges part of oa's own capacitance (about 20 fF, 0
 (``signoff sim`` of ``cm_step`` and ``noise`` at tt, 27 C, with the cells as committed and with
 a copy of them with Cf_p at three units.)
 
+Balancing the drawn nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the drawn core x joins its two quadrants of the array round the array's edge, so its route is
+longer than xp's and carried about 30 fF more. On the extracted core that put eps at -0.28 %, and
+``cm_step`` read +0.28 mV at tt against +0.015 mV on the schematic. A metal-4 plate on xp over a
+vss plate, 33 um by 8 um where xp leaves the array and nothing that moves is near
+(``XP_TRIM_LENGTH`` in layout/core.py), adds 28 fF to xp. ``cm_step`` on the extracted core then
+reads +0.001 mV at tt (mean of 20 mismatch samples, against +0.28 mV), +0.09 mV at ss_hot and
++0.63 mV at ff_hot, where the schematic alone gives +0.67 mV from the OTA's common-mode rejection
+(below). The ground ripple at ff_hot fell from 0.92 mV to 0.63 mV on the extracted core.
+
 Matching at the ripple's frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -183,7 +195,8 @@ moves the tail and changes both devices' Vds alike, but xm1 near triode has 3.6 
 conductance, so the two currents no longer cancel in the mirror. A mirror of lower density
 lowers d1, and xm1 now has 177 mV over its vdsat there, with 1.3 times xm2's output conductance. The rejection is flat from 1 kHz to 10 MHz, which shows that this is the cause
 rather than the tail's capacitance. Raising the common-mode level of the inputs to 0.5 V gave only
-40 dB at ff_hot, and a 26 % smaller tail gave 32 dB. The w=180 mirror costs first-stage noise, which the 40:4 array pays for (doc/noise_budget.rst).
+40 dB at ff_hot, and a 26 % smaller tail gave 32 dB. The w=180 mirror costs first-stage noise,
+which the 40:4 array pays for (Noise budget, in the design notes).
 
 Supply ripple, path by path
 ---------------------------

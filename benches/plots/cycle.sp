@@ -17,7 +17,7 @@ rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk clk_s clk 200
 
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref vref clk out oa oa mobsca_open
 
 * ADC sampling switch and its 1 pF, closed on the rise of clk and open 5 ns before clk falls
 vadc adc_s 0 pulse(0 {vdd} 1u 1n 1n 994n 2u)
@@ -30,7 +30,7 @@ xadcc sample 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 set num_threads=1
-save v(clk) v(xdut.p1) v(xdut.p2) v(xdut.oa) v(out) v(sample) v(vref)
+save v(clk) v(xdut.p1) v(xdut.p2) v(oa) v(out) v(sample) v(vref)
 tran 1n 6.2u 0 5n
 
 * third hold phase, 5 ns before the ADC switch opens, and the ADC's value after it has opened
@@ -41,6 +41,6 @@ let cycle_gain = (out_hold_v - vref_v) / 0.1
 print out_hold_v sample_v cycle_gain
 
 set filetype=ascii
-write cycle.raw v(clk) v(xdut.p1) v(xdut.p2) v(xdut.oa) v(out) v(sample)
+write cycle.raw v(clk) v(xdut.p1) v(xdut.p2) v(oa) v(out) v(sample)
 .endc
 .end

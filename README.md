@@ -46,37 +46,55 @@ clock phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.19 % | -0.21 % |
-| gain error, every corner | within 1 % | -0.31 % (ff_hot) | -0.32 % (ff_hot) |
-| output noise at 125 C | at most 1200 uV | 1027 uV (ff_cold) | 1054 uV (ff_cold) |
-| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.20 mV (tt) | -0.19 mV (tt) |
-| phase margin, hold loop | at least 60 deg | 91.2 deg (ss_cold) | 90.9 deg (ff_hot) |
-| phase margin, autozero loop | at least 60 deg | 65.0 deg (ff_cold) | 63.1 deg (ff_cold) |
-| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | 0.33 mV (ff_cold, 125 C) | 0.32 mV (ss_hot, -40 C) |
-| supply power | at most 1 mW | 0.94 mW (tt) | 0.94 mW (tt) |
-| bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 or more | 0.99998 or more |
-| model noise against transistors | within 20 % | 6.4 % (ff_cold) | -3.7 % (ff_hot) |
+| gain error, typical | within 0.5 % | -0.26 % | -0.29 % |
+| gain error, every corner | within 1 % | -0.38 % (ff_hot) | -0.40 % (ff_hot) |
+| output noise at 125 C | at most 1200 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
+| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.06 mV (tt) | 0.05 mV (ss_cold) |
+| phase margin, hold loop | at least 60 deg | 91.3 deg (ss_cold) | 90.9 deg (ss_cold) |
+| phase margin, autozero loop | at least 60 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.31 mV (ff_cold, -40 C) | -0.24 mV (ss_hot, -40 C) |
+| supply power | at most 1 mW | 0.86 mW (tt) | 0.86 mW (tt) |
+| bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 to 1.0001 | 0.99998 to 1.0001 |
+| model noise against transistors | within 20 % | 3.5 % (ss_cold) | -7.5 % (ff_hot) |
 
 The model row compares the model's output noise with the transistor estimate at each corner's own
 temperature (doc/datasheet.rst gives every corner and each term). The stretch goals are 0.3 % of
-gain error (met: -0.21 % at tt on the extracted core) and 800 uV of noise (missed). The core's own configuration, `signoff run signoff/core.toml`, checks its DRC
-(KLayout and Magic), LVS and extraction and holds its hold-phase margin to 60 deg with the switches
-held by DC gate levels (90.9 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on
-the schematic too (1027 uV) and the resistance of the autozero path from x to oa (348 ohm at
-ss_hot, at most 400 ohm). The project's own rows hold the plan's budgets and the review cases:
+gain error (met, only just: -0.29 % at tt on the extracted core) and 800 uV of noise (missed). The
+core's own configuration, `signoff run signoff/core.toml`, checks its DRC (KLayout and Magic), LVS
+and extraction and holds its hold-phase margin to 60 deg with the switches held by DC gate levels
+(90.9 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on the schematic too
+(1025 uV) and the resistance of the autozero path from x to oa (350 ohm at ss_hot, at most
+400 ohm). The project's own rows hold the plan's budgets, the review cases and the converter
+ripple:
 
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.007 % | 0.012 % (ff_cold) |
-| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.006 % | 0.043 % (ff_cold) |
-| integral nonlinearity, five levels | within 0.05 % of span | 0.004 % | 0.012 % (ff_hot) |
-| end of hold phase against 1 us later | within 0.05 % | -0.028 % (ss_hot) | 0.043 % (ff_hot) |
-| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.082 fF |
-| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 60.0 dB (ff_hot, missed) | OTA schematic only |
-| OTA gain, typical | at least 80 dB | 70.6 dB (missed) | OTA schematic only |
-| non-overlap gaps | 2 ns to 10 ns | 2.60 ns to 7.45 ns | 2.60 ns to 7.45 ns |
-| lead of p1e over p1 | at least 1 ns | 1.38 ns (ff_cold) | 1.38 ns (ff_cold) |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.014 mV | 0.031 mV |
+| ground ripple, 10 mV pp on both inputs, 0.56 to 3.06 MHz | at most 1 mV | 0.67 mV (ff_hot) | 0.63 mV (ff_hot) |
+| supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.85 mV (ff_hot) | 0.49 mV (ss_cold) |
+| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.077 mV (tt) | 0.024 mV (tt) |
+| sampling instant, rise of clk to the fall of p1e | 2 ns to 15 ns | 3.0 ns to 7.1 ns | 3.0 ns to 7.1 ns |
+| output noise at 125 C, 10 % margin | at most 1080 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
+| phase margin, autozero loop, 3 deg margin | at least 63 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
+| supply power, 10 % margin | at most 0.9 mW | 0.86 mW (tt) | 0.86 mW (tt) |
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.008 % (ff_hot) | -0.029 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.012 % (ff_hot) | -0.043 % (ff_cold) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.005 % (ff_hot) | 0.010 % (ff_cold) |
+| end of hold phase against 1 us later | within 0.05 % | -0.027 % (ss_hot) | -0.043 % (ss_hot) |
+| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.093 fF |
+| coupling from xp to oa, oo, out and y | within 0.2 fF | needs the extraction | 0.017 fF |
+| coupling from xp to bot | within 2 fF | needs the extraction | 0.008 fF |
+| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 57.4 dB (ff_hot, missed) | OTA schematic only |
+| OTA gain, typical | at least 80 dB | 67.8 dB (missed) | OTA schematic only |
+| non-overlap gaps | 2 ns to 10 ns | 2.61 ns to 7.52 ns | 2.61 ns to 7.52 ns |
+| lead of p1e over p1 | at least 1 ns | 1.40 ns (ff_cold) | 1.40 ns (ff_cold) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.039 mV (ff_cold) | -0.020 mV (ff_hot) |
+
+Without the balanced input, 10 mV pp on both inputs at 0.75 MHz moved out by 71 mV and 50 mV pp
+on vdd at 2.3 MHz by 8.1 mV. The ripple table at every corner and frequency is in the datasheet,
+and doc/ripple.rst gives the balanced input's charge equations, a check of them against a run,
+and the supply's ripple path by path. Both inputs are sampled at the fall of p1e, 3.0 ns to
+7.1 ns after the rise of clk, so a converter clocked from the same source should place that
+instant at the middle of its on-time or off-time, where its triangular ripple equals its mean.
 
 Every open item and its reason is listed in signoff/pending, which CI prints. There is no
 synthesised logic, because the clock generator is built from transistors, so the project has no
@@ -89,7 +107,8 @@ and model figures, the noise budget term by term, and the plots.
 
 model/mobsca.py is a Python model of the errors and noise. Its noise terms come from small-signal
 networks of the two loops (kT/C of the switches and sources, the first stage, the second stage and
-Rz in each phase, and flicker after autozero), and its gain error from the OTA's gain against
+Rz in each phase, the charge that S_p, xrp, the vref source and the inn source freeze on xp, and
+flicker after autozero), and its gain error from the OTA's gain against
 output level and the hold phase's settling. The `model` bench (model/bench.py) simulates the
 blocks at each corner through signoff's netlists: the noise bench's deck with every device's
 operating point, one finger of each device group for gamma and flicker, and the hold loop for
