@@ -191,7 +191,7 @@ a patch in tests/cases/:
 | cf_five_units | a Cin unit drawn and netlisted as a fifth Cf unit | gain_error_typ |
 | cf_p_three_units | one Cf_p unit drawn and netlisted as a dummy | cm_step |
 | model_autozero_at_output | the model reads the autozero phase's noise at the OTA output | model_noise |
-| model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 12 % to 17 % low |
+| model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 16 % to 20 % low |
 
 The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
 note (the balanced input's charge equations and the supply's ripple path by path),
