@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout crossings ripple-paths plots records datasheet pytest signoff test clean
+.PHONY: all setup demo sim tables layout crossings ripple-paths mode-window plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -46,6 +46,12 @@ crossings: layout
 RIPPLE_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
 ripple-paths:
 	signoff sim signoff/paths/paths.toml supply_paths --corner $(RIPPLE_CORNERS) -j 5 --out build/ripple_paths
+
+# the window before the rise of clk in which a change of gain5 spoils that cycle's sample, by
+# hand on the extracted core at every corner; the deck is written by benches/mode/window.py
+mode-window: layout
+	$(PYTHON) benches/mode/window.py
+	signoff sim signoff/mode/mode.toml mode_window --corner $(RIPPLE_CORNERS) -j 5 --out build/mode_window
 
 # the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
 # Each signoff sim empties its bench's folder, so a bench's corners go in one call.

@@ -20,7 +20,7 @@ rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk clk_s clk 200
 
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref clk 0 out mobsca
 
 
 * ADC switch and its 1 pF. The control block moves the switch's opening: 5 ns before clk falls

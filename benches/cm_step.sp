@@ -18,7 +18,7 @@ rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk clk_s clk 200
 
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref clk 0 out mobsca
 
 vadc adc_s 0 pulse(0 {vdd} 1u 1n 1n 994n 2u)
 vadcb adcb_s 0 pulse({vdd} 0 1u 1n 1n 994n 2u)

@@ -22,10 +22,18 @@ rp1 0 p1 200
 rp1e 0 p1e 200
 rp2b 0 p2b 200
 
+* gain of ten: half B's gated phases follow p2 and the select lines sit at their gain-of-ten levels
+rp2g high_s p2g 200
+rp1gb high_s p1gb 200
+rg5b high_s g5b 200
+rp1g 0 p1g 200
+rp2gb 0 p2gb 200
+rg5 0 g5 200
+
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref vbp out oo oa p1 p1b p1e p1eb p2 p2b core
+xdut vdd 0 inp inn vref vref vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
 
 * Bench-only DC path for x, which floats in phase 2, open across the band
 lbig oa xdc 1g

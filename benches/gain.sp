@@ -20,7 +20,7 @@ rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk clk_s clk 200
 
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref clk 0 out mobsca
 
 * The gain is read on out while the ADC switch still loads it. The charge that this switch
 * leaves on its own 1 pF when it opens is the ADC's error, printed apart as adc_gain_error_pct.

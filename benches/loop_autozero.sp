@@ -1,5 +1,5 @@
 mobsca autozero-phase loop: OTA in unity gain through S_az onto x
-.param vdd=1.8
+.param vdd=1.8 gain_five=0
 .include cells/mobsca.spice
 
 vdd vdd 0 {vdd}
@@ -14,10 +14,13 @@ rinn inn_s inn 100
 vclk clk_s 0 0
 rclk clk_s clk 200
 
+* gain select: low for the gain of ten, high for the gain of five
+vgain5 gain5 0 {gain_five * vdd}
+
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref clk out oo oa mobsca_open
+xdut vdd 0 inp inn vref vref clk gain5 out oo oa mobsca_open
 
 * ADC switch open in phase 1, its 1 pF still hangs on out
 xadcn out 0 sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,5 @@
 mobsca hold-phase loop: OTA with Cf feedback, S4, S5 and the ADC load
-.param vdd=1.8 vin=0.05
+.param vdd=1.8 vin=0.05 gain_five=0
 .include cells/mobsca.spice
 
 vdd vdd 0 {vdd}
@@ -14,15 +14,19 @@ rinn inn_s inn 100
 vclk clk_s 0 {vdd}
 rclk clk_s clk 200
 
+* gain select: low for the gain of ten, high for the gain of five
+vgain5 gain5 0 {gain_five * vdd}
+
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref clk out oo oa mobsca_open
+xdut vdd 0 inp inn vref vref clk gain5 out oo oa mobsca_open
 
-* Bench-only DC path for x, which floats in phase 2. It sets oa to vref + 10 vin and is open across
-* the band. It reaches x inside the core by its hierarchical name.
+* Bench-only DC path for x, which floats in phase 2. It sets oa to vref + G vin, with G the gain
+* that gain5 selects, and is open across the band. It reaches x inside the core by its
+* hierarchical name.
 lbig oa xdc 1g
-vdc xdc xdut.xcore.x {10 * vin}
+vdc xdc xdut.xcore.x {(10 - 5 * gain_five) * vin}
 
 * the same for xp, from vref
 lbigp vref xdut.xcore.xp 1g
@@ -38,9 +42,15 @@ op
 let v_x = v(xdut.xcore.x)
 let v_xp = v(xdut.xcore.xp)
 let v_oa = v(oa)
-let v_expected = v(vref) + v(xdc) - v(xdut.xcore.x)
+
+* oa against vref + G vin, with G read from the gain5 pin rather than from the DC path's source
+let gain = 10
+if v(gain5) > v(vdd) / 2
+  let gain = 5
+end
+let v_expected = v(vref) + gain * v(inp_s)
 let oa_error_mv = (v(oa) - v_expected) * 1000
-print v_x v_xp v_oa oa_error_mv
+print v_x v_xp v_oa gain oa_error_mv
 if abs(oa_error_mv) > 10
   echo "Error: the hold-phase operating point is off, so no margin is given"
   quit 1

@@ -1,9 +1,12 @@
 mobsca output noise, estimated from .noise in each clock phase
-.param vdd=1.8 vin=0.05
+.param vdd=1.8 vin=0.05 gain_five=0
 .option sparse
 .include cells/mobsca.spice
 
 vdd vdd 0 {vdd}
+
+* gain select, shared by both copies: low for the gain of ten, high for the gain of five
+vgain5 gain5 0 {gain_five * vdd}
 
 * Two copies of the amplifier, one held in each phase by its clock generator.
 * Their bench sources are their own, so neither copy's noise reaches the other's output.
@@ -21,7 +24,7 @@ vclk1 clk1_s 0 0
 rclk1 clk1_s clk1 200
 vq oo1 oa1 0
 vqp vref1 vrefp1 0
-xaz vdd 0 inp1 inn1 vref1 vrefp1 clk1 out1 oo1 oa1 mobsca_open
+xaz vdd 0 inp1 inn1 vref1 vrefp1 clk1 gain5 out1 oo1 oa1 mobsca_open
 xadcn1 out1 0 sample1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadcp1 out1 vdd sample1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadcc1 sample1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -48,14 +51,15 @@ rinn2 inn2_s inn2 100
 vclk2 clk2_s 0 {vdd}
 rclk2 clk2_s clk2 200
 voo2 oo2 oa2 0
-xhold vdd 0 inp2 inn2 vref2 vref2 clk2 out2 oo2 oa2 mobsca_open
+xhold vdd 0 inp2 inn2 vref2 vref2 clk2 gain5 out2 oo2 oa2 mobsca_open
 xadcn2 out2 vdd sample2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadcp2 out2 0 sample2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadcc2 sample2 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Bench-only DC path for x of the hold copy, open across the band: oa2 sits at vref + 10 vin.
+* Bench-only DC path for x of the hold copy, open across the band: oa2 sits at vref + G vin, with
+* G the gain that gain5 selects.
 lbig oa2 xdc2 1g
-vdc2 xdc2 xhold.xcore.x {10 * vin}
+vdc2 xdc2 xhold.xcore.x {(10 - 5 * gain_five) * vin}
 
 * the same for xp, from vref
 lbigp2 vref2 xhold.xcore.xp 1g
@@ -68,8 +72,14 @@ let v_oa_autozero = v(oa1)
 let v_x_hold = v(xhold.xcore.x)
 let v_xp_hold = v(xhold.xcore.xp)
 let v_oa_hold = v(oa2)
-let oa_error_mv = (v(oa2) - v(vref2) - v(xdc2) + v(xhold.xcore.x)) * 1000
-print v_x_autozero v_oa_autozero v_x_hold v_xp_hold v_oa_hold oa_error_mv
+
+* oa against vref + G vin, with G read from the gain5 pin rather than from the DC path's source
+let gain = 10
+if v(gain5) > v(vdd) / 2
+  let gain = 5
+end
+let oa_error_mv = (v(oa2) - v(vref2) - gain * v(inp2_s)) * 1000
+print v_x_autozero v_oa_autozero v_x_hold v_xp_hold v_oa_hold gain oa_error_mv
 if abs(oa_error_mv) > 10
   echo "Error: the hold-phase operating point is off, so no noise is given"
   quit 1

@@ -1,15 +1,16 @@
-* one amplifier with the gain bench's sources, clock resistor and ADC load, for the ripple benches
-* vdd feeds the amplifier and vddq the ADC switch's well. cm is added to both inputs.
+* one amplifier with the gain bench's sources, clock resistor and ADC load, for the ripple and mode benches
+* vdd feeds the amplifier and vddq the ADC switch's well. cm is added to both inputs, and gain5
+* selects the gain.
 .include ../cells/mobsca.spice
 
-.subckt ripple_copy vdd vddq cm clk_s adc_s adcb_s out vin=0.05
+.subckt ripple_copy vdd vddq cm clk_s adc_s adcb_s gain5 out vin=0.05
 vref vref_s 0 0.35
 rref vref_s vref 100
 vinp inp_s cm {vin}
 rinp inp_s inp 100
 rinn cm inn 100
 rclk clk_s clk 200
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref clk gain5 out mobsca
 
 * ADC sampling switch and its 1 pF
 radc adc_s adc 200

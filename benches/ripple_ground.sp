@@ -1,4 +1,4 @@
-mobsca ground ripple: 10 mV pp on both inputs at three frequencies, each copy against a quiet one
+mobsca ground ripple: 10 mV pp on both inputs against a quiet copy, in both gain settings
 .param vdd=1.8
 .include benches/ripple_copy.spice
 
@@ -16,14 +16,21 @@ vcm1 cm1 0 sin(0 5m 0.5625meg)
 vcm2 cm2 0 sin(0 5m 1.5625meg)
 vcm3 cm3 0 sin(0 5m 3.0625meg)
 
-x0 vdd vdd 0 clk_s adc_s adcb_s out0 ripple_copy
-x1 vdd vdd cm1 clk_s adc_s adcb_s out_0p5625 ripple_copy
-x2 vdd vdd cm2 clk_s adc_s adcb_s out_1p5625 ripple_copy
-x3 vdd vdd cm3 clk_s adc_s adcb_s out_3p0625 ripple_copy
+x0 vdd vdd 0 clk_s adc_s adcb_s 0 out0 ripple_copy
+x1 vdd vdd cm1 clk_s adc_s adcb_s 0 out_0p5625 ripple_copy
+x2 vdd vdd cm2 clk_s adc_s adcb_s 0 out_1p5625 ripple_copy
+x3 vdd vdd cm3 clk_s adc_s adcb_s 0 out_3p0625 ripple_copy
+
+* gain of five: the lowest and the highest frequency together on one copy, against a quiet copy
+* with the same gain, at 100 mV so that out sits where the gain of ten's copies sit
+vcm5 cm5 cm1 sin(0 5m 3.0625meg)
+vgain5 gain5 0 {vdd}
+x4 vdd vdd 0 clk_s adc_s adcb_s gain5 out5 ripple_copy vin=0.1
+x5 vdd vdd cm5 clk_s adc_s adcb_s gain5 out5_rippled ripple_copy vin=0.1
 
 .control
 set num_threads=1
-save v(out0) v(out_0p5625) v(out_1p5625) v(out_3p0625)
+save v(out0) v(out_0p5625) v(out_1p5625) v(out_3p0625) v(out5) v(out5_rippled)
 tran 1n 16.1u 0 5n
 let worst = 0
 
@@ -47,5 +54,20 @@ foreach tag 0p5625 1p5625 3p0625
   let worst = (worst + copy_worst + abs(worst - copy_worst)) / 2
 end
 echo "ripple_ground_mv = $&worst"
+
+let worst = 0
+foreach at 1.99e-6 3.99e-6 5.99e-6 7.99e-6 9.99e-6 11.99e-6 13.99e-6 15.99e-6
+  let quiet = -1
+  let rippled = -1
+  meas tran quiet find v(out5) at=$at
+  meas tran rippled find v(out5_rippled) at=$at
+  if quiet < 0 or rippled < 0
+    echo "ERROR: out was not read at $at s in the gain of five"
+    quit 1
+  end
+  let error = abs(rippled - quiet) * 1000
+  let worst = (worst + error + abs(worst - error)) / 2
+end
+echo "ripple_ground_five_mv = $&worst"
 .endc
 .end

@@ -17,10 +17,10 @@ vdd1 vdd_0p5625 0 sin({vdd} 25m 0.5625meg)
 vdd2 vdd_1p5625 0 sin({vdd} 25m 1.5625meg)
 vdd3 vdd_3p0625 0 sin({vdd} 25m 3.0625meg)
 
-x0 vdd vdd 0 clk_s adc_s adcb_s out0 ripple_copy
-x1 vdd_0p5625 vdd 0 clk_s adc_s adcb_s out_0p5625 ripple_copy
-x2 vdd_1p5625 vdd 0 clk_s adc_s adcb_s out_1p5625 ripple_copy
-x3 vdd_3p0625 vdd 0 clk_s adc_s adcb_s out_3p0625 ripple_copy
+x0 vdd vdd 0 clk_s adc_s adcb_s 0 out0 ripple_copy
+x1 vdd_0p5625 vdd 0 clk_s adc_s adcb_s 0 out_0p5625 ripple_copy
+x2 vdd_1p5625 vdd 0 clk_s adc_s adcb_s 0 out_1p5625 ripple_copy
+x3 vdd_3p0625 vdd 0 clk_s adc_s adcb_s 0 out_3p0625 ripple_copy
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ rinn inn_s inn 100
 * clk held low through its 200 ohm, so the clock generator holds phase 1
 vclk clk_s 0 0
 rclk clk_s clk 200
-xdut vdd 0 inp inn vref vref clk out oa oa mobsca_open
+xdut vdd 0 inp inn vref vref clk 0 out oa oa mobsca_open
 
 xadcn out 0 sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadcp out vdd sample vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -25,7 +25,7 @@ rclk clk_s clk 200
 vadc adc_s 0 pwl(0 0 1u 0 1.001u {vdd} 1.995u {vdd} 1.996u 0 3u 0 3.001u {vdd} 3.995u {vdd} 3.996u 0 5u 0 5.001u {vdd} 5.995u {vdd} 5.996u 0 7u 0 7.001u {vdd} 8.995u {vdd} 8.996u 0 10u 0 10.001u {vdd} 10.995u {vdd} 10.996u 0 12u 0 12.001u {vdd} 13.995u {vdd} 13.996u 0 15u 0)
 vadcb adcb_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 1.995u 0 1.996u {vdd} 3u {vdd} 3.001u 0 3.995u 0 3.996u {vdd} 5u {vdd} 5.001u 0 5.995u 0 5.996u {vdd} 7u {vdd} 7.001u 0 8.995u 0 8.996u {vdd} 10u {vdd} 10.001u 0 10.995u 0 10.996u {vdd} 12u {vdd} 12.001u 0 13.995u 0 13.996u {vdd} 15u {vdd})
 
-xdut vdd 0 inp inn vref clk out mobsca
+xdut vdd 0 inp inn vref clk 0 out mobsca
 
 radc adc_s adc 200
 radcb adcb_s adcb 200

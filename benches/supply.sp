@@ -24,8 +24,8 @@ rclk1 clk1_s clk1 200
 vclk2 clk2_s 0 pulse(0 1.98 1u 1n 1n 999n 2u)
 rclk2 clk2_s clk2 200
 
-xlow vlow 0 inp1 inn1 vref1 clk1 out1 mobsca
-xhigh vhigh 0 inp2 inn2 vref2 clk2 out2 mobsca
+xlow vlow 0 inp1 inn1 vref1 clk1 0 out1 mobsca
+xhigh vhigh 0 inp2 inn2 vref2 clk2 0 out2 mobsca
 
 vadc1 adc1_s 0 pulse(0 1.62 1u 1n 1n 994n 2u)
 vadcb1 adcb1_s 0 pulse(1.62 0 1u 1n 1n 994n 2u)

@@ -12,6 +12,9 @@ from model.netlist import NetlistError, subcircuits, value  # noqa: E402
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MOVING = ("oa", "oo", "out")
 
+# Cin and Cin_n are drawn in two halves, whose bottom plates are counted together
+HALVES = {"bot": ("bot_a", "bot_b"), "botn": ("botn_a", "botn_b")}
+
 
 def subcircuit(text, name):
     """The lines of one subcircuit, with continuation lines joined."""
@@ -45,14 +48,17 @@ def measure(text, cell="core"):
     pairs, units = couplings(subcircuit(text, cell))
 
     def coupling(first, second):
-        return pairs.get(frozenset((first, second)), 0.0) * 1e15
+        return sum(pairs.get(frozenset((first, net)), 0.0) for net in HALVES.get(second, (second,))) * 1e15
 
-    counts = {name: units.get(frozenset(plates), 0) for name, plates in
+    def count(top, bottom):
+        return sum(units.get(frozenset((top, net)), 0) for net in HALVES.get(bottom, (bottom,)))
+
+    counts = {name: count(*plates) for name, plates in
               (("cin", ("x", "bot")), ("cf", ("x", "y")), ("cin_n", ("xp", "botn")), ("cf_p", ("xp", "vref")))}
-    missing = [name for name, count in counts.items() if count == 0]
+    missing = [name for name, number in counts.items() if number == 0]
     if missing:
         raise NetlistError(f"no MIM units found for {', '.join(missing)} "
-                           f"(x-bot, x-y, xp-botn, xp-vref: {', '.join(str(count) for count in counts.values())})")
+                           f"(x-bot, x-y, xp-botn, xp-vref: {', '.join(str(number) for number in counts.values())})")
 
     figures = {f"x_{net}_ff": coupling("x", net) for net in MOVING + ("y", "bot")}
 
@@ -62,7 +68,7 @@ def measure(text, cell="core"):
     figures["x_coupling_ff"] = sum(figures[f"x_{net}_ff"] for net in MOVING) + figures["x_y_beyond_cf_ff"]
 
     # xp: everything that moves with the output counts in full, because xp has no unit on those nets.
-    # xp to bot acts as a negative piece of Cin and gets a figure of its own.
+    # xp to bot (both halves) acts as a negative piece of Cin and gets a figure of its own.
     figures.update({f"xp_{net}_ff": coupling("xp", net) for net in MOVING + ("y", "vref", "botn")})
     figures["xp_coupling_ff"] = sum(figures[f"xp_{net}_ff"] for net in MOVING + ("y",))
     figures["xp_bot_ff"] = coupling("xp", "bot")

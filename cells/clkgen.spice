@@ -3,7 +3,7 @@
 * Every PMOS is LVT, because the standard PMOS threshold (near -1.1 V at ss and -40 C)
 * leaves too little drive at 1.62 V. Logic NMOS are minimum length.
 
-.subckt clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
+.subckt clkgen vdd vss clk gain5 p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b
 
 * clk inverter, minimum size
 xclkb_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -91,6 +91,45 @@ xp2b_gate_p p2b_pre vss phase2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 a
 xp2b_n p2b p2b_pre vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp2b_p p2b p2b_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
+* gain select
+* gain5 is static and is buffered here, with no latch, so every circuit starts in the setting
+* that the pin asks for. g5b enables half B's phases and g5 holds half B at vss.
+xsel_in_n sel_in gain5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsel_in_p sel_in gain5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg5_n g5 sel_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xg5_p g5 sel_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg5b_n g5b g5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xg5b_p g5b g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half B's phases, gated by g5b
+* Each NAND gives an active-low phase like p1n, and its drivers copy those of p1 and p1b, so
+* the gated lines follow p1 and p2 one gate later and keep their gaps.
+xp1gn_na p1gn p1b_pre p1gn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1gn_nb p1gn_mid g5b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1gn_pa p1gn p1b_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1gn_pb p1gn g5b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1g_gate_n p1g_pre vdd p1gn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1g_gate_p p1g_pre vss p1gn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp1g_n p1g p1g_pre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp1g_p p1g p1g_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1gb_pre_n p1gb_pre p1gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1gb_pre_p p1gb_pre p1gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1gb_n p1gb p1gb_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp1gb_p p1gb p1gb_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp2gn_na p2gn phase2 p2gn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2gn_nb p2gn_mid g5b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2gn_pa p2gn phase2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2gn_pb p2gn g5b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2g_gate_n p2g_pre vdd p2gn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2g_gate_p p2g_pre vss p2gn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2g_n p2g p2g_pre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp2g_p p2g p2g_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2gb_pre_n p2gb_pre p2gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2gb_pre_p p2gb_pre p2gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2gb_n p2gb p2gb_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp2gb_p p2gb p2gb_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads, estimated
 cw_clkb clkb vss 1f
 cw_n1 n1 vss 1f
@@ -104,5 +143,12 @@ cw_p1_pre p1_pre vss 1f
 cw_p1b_pre p1b_pre vss 1f
 cw_p2_pre p2_pre vss 1f
 cw_p2b_pre p2b_pre vss 1f
+cw_sel_in sel_in vss 1f
+cw_p1gn p1gn vss 1f
+cw_p2gn p2gn vss 1f
+cw_p1g_pre p1g_pre vss 1f
+cw_p1gb_pre p1gb_pre vss 1f
+cw_p2g_pre p2g_pre vss 1f
+cw_p2gb_pre p2gb_pre vss 1f
 
 .ends clkgen

@@ -1,4 +1,4 @@
-* mobsca top level: gain-of-ten switched-capacitor sense amplifier
+* mobsca top level: switched-capacitor sense amplifier with a gain of ten, or five with gain5 high
 .include bias.spice
 .include core.spice
 .include clkgen.spice
@@ -6,13 +6,13 @@
 * The blocks joined, with the OTA output (oo) apart from the switch side (oa) and the reference
 * side of xp's autozero switch (vrefp) apart from vref, so that a testbench can open either loop
 * there or read the charge frozen on x and xp.
-.subckt mobsca_open vdd vss inp inn vref vrefp clk out oo oa
+.subckt mobsca_open vdd vss inp inn vref vrefp clk gain5 out oo oa
 xbias vdd vss vbp bias
-xcore vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b core
-xclk vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
+xcore vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
+xclk vdd vss clk gain5 p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b clkgen
 
 * wires between the blocks, estimated at 0.1 fF/um from the floor plan: bias beside the OTA end
-* of the core (vbp, 200 um) and clkgen below the switch network (clock lines, 150 um)
+* of the core (vbp, 200 um) and clkgen below the switch network (clock and select lines, 150 um)
 cw_vbp vbp vss 20f
 cw_p1 p1 vss 15f
 cw_p1b p1b vss 15f
@@ -20,8 +20,14 @@ cw_p1e p1e vss 15f
 cw_p1eb p1eb vss 15f
 cw_p2 p2 vss 15f
 cw_p2b p2b vss 15f
+cw_p1g p1g vss 15f
+cw_p1gb p1gb vss 15f
+cw_p2g p2g vss 15f
+cw_p2gb p2gb vss 15f
+cw_g5 g5 vss 15f
+cw_g5b g5b vss 15f
 .ends mobsca_open
 
-.subckt mobsca vdd vss inp inn vref clk out
-xtop vdd vss inp inn vref vref clk out oa oa mobsca_open
+.subckt mobsca vdd vss inp inn vref clk gain5 out
+xtop vdd vss inp inn vref vref clk gain5 out oa oa mobsca_open
 .ends mobsca

@@ -1,15 +1,27 @@
 * mobsca switch network: transmission gates S1 to S5 and the autozero switch
 
-.subckt swnet vdd vss inp inn vref vrefp x xp bot botn y oa out p1 p1b p1e p1eb p2 p2b
+.subckt swnet vdd vss inp inn vref vrefp x xp bot_a bot_b botn_a botn_b y oa out p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b
 
-* S1 inp to bot, phase 1
-* Inputs sit at 0 to 0.1 V, so the NMOS half carries the current. 8 um gives about 100 ohm.
-xs1n inp p1 bot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xs1p inp p1b bot vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S1 inp to each half's bottom plate, phase 1
+* Inputs sit at 0 to 0.1 V, so the NMOS half carries the current. 4 um a half gives about
+* 100 ohm to each 4 pF half. Half B's gates are gated off by the gain of five.
+xs1an inp p1 bot_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1ap inp p1b bot_a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1bn inp p1g bot_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1bp inp p1gb bot_b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* S2 inn to bot, phase 2
-xs2n inn p2 bot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xs2p inn p2b bot vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S2 inn to each half's bottom plate, phase 2
+xs2an inn p2 bot_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2ap inn p2b bot_a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2bn inn p2g bot_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2bp inn p2gb bot_b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* half B to vss in the gain of five, in both phases
+* vss rather than vref, because vref's source also holds xp through S_p in phase 1 and would carry
+* x's swing into the OTA's other input. Narrow on purpose: about 0.4 kohm, like S1 and the input
+* source that half B sees in the gain of ten, keeps the zero that this resistance gives the
+* autozero loop. A 4 um pull-down took that loop's margin at ff_cold from 66 to 62 deg.
+xs6n bot_b g5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S3 vref to y, phase 1
 xs3n vref p1 y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -58,11 +70,15 @@ xazsp m p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29
 * the supply range and a full-size one -1.1 mV; this one leaves 0.33 mV or less.
 xdmn x p1eb x vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
-* S1 copy, inn to botn, always on
+* S1 copy, inn to each half of Cin_n
 * Cin_n follows inn in both phases through the same RC as Cin has from inp through S1, so a
-* ripple on both inputs reaches x and xp alike.
-xs1cn inn vdd botn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xs1cp inn vss botn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ripple on both inputs reaches x and xp alike. Half A's copy is always on, and half B's is on in
+* the gain of ten only, with its own pull-down to vss as on x.
+xs1can inn vdd botn_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xs1cap inn vss botn_a vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1cbn inn g5b botn_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1cbp inn g5 botn_b vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs6cn botn_b g5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S_p, a copy of the whole S_az T with its dummy, xp to vrefp
 * It opens on p1e with S_az, so inp and inn are frozen at one edge.

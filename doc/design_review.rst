@@ -8,7 +8,9 @@ reading of the revised plan. Cases 10 to 16 were measured on the first cut, all 
 transistors, and were fixed in the next design step. Cases 17 to 25 come from the review of the
 drawn core and of the plan for converter ripple: 17 to 20 were measured or read on the drawn core,
 and 21 to 25 come from hand analysis of the plan on the model's small-signal network, with 24 also
-run. The last column names the bench, row or run that covers the case.
+run. Cases 26 to 28 and 31 come from the review of the plan for the gain of five, a hand analysis
+of the plan against the design as built, and were fixed in the plan before the gain of five was
+built. The last column names the bench, row or run that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +218,47 @@ run. The last column names the bench, row or run that covers the case.
      - medium
      - A bench-only 1 GH path from vref to xp, open across the band, as x has its own.
      - ``noise``, ``loop_hold`` and ``core_hold`` at every corner, which print v(xp) beside v(x).
+   * - 26
+     - The plan latched gain5 in a flip-flop at the fall of clk. Benches that hold clk still (noise
+       and both loops) never clock it, and the gain bench reads its first sample before the first
+       fall, so the setting came from whichever DC solution of the latch the operating point found.
+       With the latch high, out at 100 mV read 0.85 V instead of 1.35 V.
+     - high
+     - No state: clkgen buffers gain5 and gates half B's phases with it in NAND gates, so every
+       bench and the chip at power-up are in the setting that the pin asks for. With half B held at
+       vss, a change in the hold phase leaves the sample in progress as it was, so a latch buys
+       nothing.
+     - ``mode`` (rows ``mode_in_progress`` and ``mode_first_sample``, both ways) and every row of
+       the gain of five at every corner. The planted fault ``gain_select_inverted`` must fail
+       ``gain_error_typ``.
+   * - 27
+     - With bot_b and botn_b held at vref in the gain of five, 4.8 pF from x and 4.8 pF from xp hang
+       on vref's 100 ohm, which also holds xp through S_p in the autozero phase. x's swing at the
+       autozero crossover reaches xp, the OTA's other input, and costs about 4 deg of margin at
+       ff_cold.
+     - high
+     - bot_b and botn_b are held at vss in both phases, which shares no impedance with S_p. The
+       pull-downs are narrow (about 0.4 kohm), because a 4 um pull-down also took 4 deg (Design
+       failures, "Pull-down of half B").
+     - ``loop_autozero`` and ``loop_hold`` with gain5 high at every corner (rows
+       ``pm_autozero_five``, at least 63 deg, and ``pm_hold_five``).
+   * - 28
+     - Static series switches in half B's path, the plan's second way of gating, add resistance to
+       the bottom-plate paths whose noise the autozero loop integrates, about 30,600 uV^2 at ff_cold
+       and 125 C for half-width switches, which takes the gain of ten from 1064 uV to about 1078 uV
+       against the 1080 uV row.
+     - medium
+     - Gated phases from clkgen: half B has its own S1 and S2 on p1g and p2g, and half A keeps
+       ungated S1 and S2 of the same width, so no series switch is added.
+     - ``noise`` and ``noise_margin`` in the gain of ten at every corner; ``clkgen`` (rows
+       ``clock_gap_12_gated``, ``clock_gap_21_gated`` and ``clock_lead_gated``) for the gated lines.
+   * - 31
+     - With gain5 high, the noise bench's DC path still forced oa to vref + 10 vin and its check
+       read x only, so the hold-phase noise would have been taken at 0.85 V instead of 0.6 V
+       without any error.
+     - low
+     - The DC path's source scales with the gain under test (parameter ``gain_five``), and the
+       check compares oa with vref + G vin, with G read from the gain5 pin rather than from the
+       path's own source. ``loop_hold`` does the same.
+     - ``noise`` in the gain of five (row ``noise_five``), which prints oa's operating point and
+       the gain it checked against.

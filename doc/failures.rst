@@ -460,3 +460,35 @@ quadrants round the array's edge. On the extracted core the common-mode step rea
 (mean of 20 samples, against +0.015 mV on the schematic), and the ground ripple at ff_hot 0.92 mV
 of its 1 mV. A metal-4 plate of 33 um by 8 um on xp over vss brought the step to +0.001 mV and the
 ripple at ff_hot to 0.63 mV.
+
+Pull-down of half B
+-------------------
+
+The first pull-down from bot_b and botn_b to vss was as wide as S1's half (4 um), so that a change
+of gain5 would settle in a few nanoseconds. In the gain of five it took the autozero loop's margin
+at ff_cold from 66.0 deg to 62.3 deg on the schematic, under the 63 deg row. In the gain of ten
+each half of Cin reaches AC ground through its S1 and the inp source's 100 ohm, which both halves
+share, so each half sees about 0.3 kohm in series, and that resistance puts a zero into the loop.
+A 4 um pull-down took that resistance away from half B. A sweep of the pull-down's width in the
+gain of five at ff_cold (``loop_autozero``, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Margin
+   * - 0.6 um
+     - 71.2 deg
+   * - 1 um
+     - 67.1 deg
+   * - 1.5 um
+     - 65.1 deg
+   * - 2.5 um
+     - 63.4 deg
+   * - 4 um
+     - 62.3 deg
+
+The pull-downs are 1 um wide (about 0.4 kohm at tt). Half B then settles with a time constant of
+about 2 ns after a change of gain5, well inside the window that the autozero loop's own recovery
+sets (Datasheet, "Gain of five").
+

@@ -12,23 +12,25 @@ MIDDLE = (5, 7)
 # (Cin_n, Cf_p) the other two, so every group keeps its centroid at the centre while no xp top
 # plate faces a bot or y bottom plate. A dummy row and column along the midlines keep the two
 # networks one unit apart. Rows below run outward from the middle row, columns outward from the
-# middle column: c is a Cf or Cf_p unit, b a Cin or Cin_n unit and s a spare dummy.
+# middle column: c is a Cf or Cf_p unit, a and b units of Cin's or Cin_n's halves A and B, and s a
+# spare dummy. Columns 0, 1 and 3 hold half A and columns 2, 4 and 5 half B, ten units of each in
+# every quadrant, so each column's bottom-plate slot carries one net.
 # The spare at the inner corner keeps the x quadrants clear of the xp crossing at the centre.
 # Every Cf unit faces x on three sides, as a Cin unit does on average, so the neighbours' fringe
 # keeps the ratio. Cf_p keeps off the column beside the xp spine, whose fringe to vref would
 # unbalance it against Cf.
 QUADRANTS = {
     "x": [
-        "sbcbbb",
-        "bbbbbb",
-        "cbbbbb",
-        "bbbbbs",
+        "sacabb",
+        "aababb",
+        "cababb",
+        "aababs",
     ],
     "xp": [
-        "sbcbbb",
-        "bcbbbb",
-        "bbbbbb",
-        "bbbbbs",
+        "sacabb",
+        "acbabb",
+        "aababb",
+        "aababs",
     ],
 }
 
@@ -39,8 +41,8 @@ PLACES = {
     "upper_left": (1, -1, "xp"),
     "lower_right": (-1, 1, "xp"),
 }
-ROLES = {"x": {"b": "bot", "c": "y"}, "xp": {"b": "botn", "c": "vref"}}
-TOP_OF = {"bot": "x", "y": "x", "botn": "xp", "vref": "xp"}
+ROLES = {"x": {"a": "bot_a", "b": "bot_b", "c": "y"}, "xp": {"a": "botn_a", "b": "botn_b", "c": "vref"}}
+TOP_OF = {"bot_a": "x", "bot_b": "x", "y": "x", "botn_a": "xp", "botn_b": "xp", "vref": "xp"}
 
 COLUMN_GAP = 2.0
 ROW_GAP = 4.0
@@ -48,7 +50,7 @@ BUS = 1.0
 STUB = 2.0
 RUNG = 2.0
 LINE = 0.5
-TRUNK = 0.5
+TRUNK = 0.4
 
 # Metal 3 keeps 1.2 um from a MIM bottom plate of another net, which leaves the shield 1.6 um.
 SHIELD_HALF = ROW_GAP / 2 - 1.2
@@ -75,16 +77,22 @@ BUS_ENDS = {
 EXIT_GAP = {"x": 9, "xp": 0}
 
 # bottom plates: metal-1 slot beside the unit centre, trunk gap of each quadrant
-# The slots keep clear of the top-plate stubs, which leave the middle of each top plate.
-SLOT = {"bot": -4.4, "y": 1.8, "botn": -3.2, "vref": 3.0}
+# The slots keep clear of the top-plate stubs, which leave the middle of each top plate. The two
+# halves share a slot offset, because a column holds only one of them.
+SLOT = {"bot_a": -4.4, "bot_b": -4.4, "y": 1.8, "botn_a": -3.2, "botn_b": -3.2, "vref": 3.0}
 TRUNK_GAP = {"upper_right": 5, "lower_left": 2, "upper_left": 6, "lower_right": 3}
-TRUNK_OFFSET = {"bot": 0.35, "y": -0.35, "botn": 0.35, "vref": -0.35}
+
+# Three trunks share each gap under its shield. Their order follows the order of swnet's lanes,
+# so the jogs in the channel never cross.
+TRUNK_OFFSET = {"y": -0.55, "bot_a": 0.0, "bot_b": 0.55, "vref": -0.55, "botn_b": 0.0, "botn_a": 0.55}
 
 # The left quadrants' trunks reach the middle column, where slots under its dummies carry them to
 # the right quadrants' trunks. bot and y keep the middle of the column, away from both spines.
-MIDDLE_SLOT = {"botn": -2.4, "bot": -0.6, "y": 0.6, "vref": 2.4}
-EXIT_QUADRANT = {"bot": "upper_right", "y": "upper_right", "botn": "lower_right", "vref": "lower_right"}
-FAR_QUADRANT = {"bot": "lower_left", "y": "lower_left", "botn": "upper_left", "vref": "upper_left"}
+MIDDLE_SLOT = {"botn_a": -3.2, "botn_b": -2.4, "y": -0.8, "bot_a": 0.0, "bot_b": 0.8, "vref": 2.4}
+EXIT_QUADRANT = {"bot_a": "upper_right", "bot_b": "upper_right", "y": "upper_right",
+                 "botn_a": "lower_right", "botn_b": "lower_right", "vref": "lower_right"}
+FAR_QUADRANT = {"bot_a": "lower_left", "bot_b": "lower_left", "y": "lower_left",
+                "botn_a": "upper_left", "botn_b": "upper_left", "vref": "upper_left"}
 
 
 def plan():
@@ -205,7 +213,7 @@ def draw(library):
         trunk = gap_centre(TRUNK_GAP[quadrant]) + TRUNK_OFFSET[role]
         kit.rect(cell, kit.MET1, slot - LINE / 2, min(levels + [trunk]) - LINE / 2,
                  slot + LINE / 2, max(levels + [trunk]) + LINE / 2)
-        kit.via_stack(cell, kit.MET1, kit.MET2, slot - LINE / 2, trunk - LINE / 2, slot + LINE / 2, trunk + LINE / 2)
+        kit.via_stack(cell, kit.MET1, kit.MET2, slot - LINE / 2, trunk - TRUNK / 2, slot + LINE / 2, trunk + TRUNK / 2)
         spans.setdefault((role, quadrant), []).append(slot)
     for (role, quadrant), slots in spans.items():
         trunk = gap_centre(TRUNK_GAP[quadrant]) + TRUNK_OFFSET[role]

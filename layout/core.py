@@ -18,10 +18,11 @@ CHANNEL = 9.5             # caparray to swnet: the x and xp columns, bottom-plat
 GAP_OTA = 10.0            # swnet to ota: the xp jog, vdd and vss
 SHIELD = 1.15             # half width of a vss shield under x or xp
 LINE = 0.4
+JOG_PITCH = 0.8
 
-# x's route round the array carries about 30 fF more than xp's, which turns a common-mode step
+# x's route round the array carries about 25 fF more than xp's, which turns a common-mode step
 # into an output error. A metal-4 plate on xp over vss, about 0.8 fF per um, makes up the difference.
-XP_TRIM_LENGTH = 33.0
+XP_TRIM_LENGTH = 30.0
 XP_TRIM_WIDTH = 8.0
 
 
@@ -53,12 +54,12 @@ def draw(library):
     amplifier_cell, amplifier_pins = ota.draw(library)
 
     # placement: swnet between the array's trunks, the OTA's vm level with the x band
-    # swnet's bot and y lanes must lie above the array's y trunk and its botn lane below the botn
-    # trunk, because a jog that turned the other way would cross the vref and inn lanes.
+    # swnet's bot and y lanes must lie above the array's y trunk and its botn lanes below the botn
+    # trunks, because a jog that turned the other way would cross the vref and inn lanes.
     array_right = array_cell.bounding_box()[1][0]
     x_band = middle(switch_pins["x"][0][1])[1]
-    trunks = (middle(array["y"][0][1])[1] + middle(array["botn"][0][1])[1]) / 2
-    lanes = (middle(switch_pins["lane_y"][0][1])[1] + middle(switch_pins["lane_botn"][0][1])[1]) / 2
+    trunks = (middle(array["y"][0][1])[1] + middle(array["botn_a"][0][1])[1]) / 2
+    lanes = (middle(switch_pins["lane_y"][0][1])[1] + middle(switch_pins["lane_botn_a"][0][1])[1]) / 2
     switch_dx = array_right + CHANNEL
     switch_dy = kit.snap(trunks - lanes)
     switch_right = switch_dx + switch_pins["width"]
@@ -100,19 +101,17 @@ def draw(library):
     kit.via_stack(core, MET2, MET4, vp[0] + 0.5, vp_y - 0.3, vp[0] + 3.5, vp_y + 0.3)
 
     # bottom plates to swnet's lanes
-    # bot and y jog so that their wires never cross: the one whose trunk lies further from the
-    # lanes turns further right.
-    lanes = {"bot": "lane_bot", "y": "lane_y", "botn": "lane_botn"}
-
-    def distance(net):
-        return abs(middle(array[net][0][1])[1] - middle(switches["lane_vref"][0][1])[1])
-
-    nearer, further = sorted(("bot", "y"), key=distance)
-    jogs = {nearer: array_right + 6.5, further: array_right + 7.5, "botn": array_right + 7.5}
-    for net, lane in lanes.items():
+    # Each side's wires keep the order of their trunks and jog so that they never cross: the
+    # outermost trunk, which has the furthest lane, turns first.
+    jogs = {}
+    for group in (("y", "bot_a", "bot_b"), ("botn_b", "botn_a")):
+        rising = middle(switches["lane_" + group[0]][0][1])[1] > middle(array[group[0]][0][1])[1]
+        order = sorted(group, key=lambda net: middle(array[net][0][1])[1], reverse=rising)
+        for index, net in enumerate(order):
+            jogs[net] = array_right + 6.5 + JOG_PITCH * index
+    for net, x in jogs.items():
         trunk = array[net][0][1]
-        target = switches[lane][0][1]
-        x = jogs[net]
+        target = switches["lane_" + net][0][1]
         trunk_y, lane_y = middle(trunk)[1], middle(target)[1]
         kit.rect(core, MET2, array_right - 0.5, trunk[1], x + LINE / 2, trunk[3])
         kit.rect(core, MET2, x - LINE / 2, min(trunk_y, lane_y) - LINE / 2, x + LINE / 2, max(trunk_y, lane_y) + LINE / 2)
@@ -159,7 +158,7 @@ def draw(library):
         "vbp": amplifier["vbp"][0], "out": switches["out"][0], "oo": amplifier["out"][0],
         "oa": switches["oa"][0], "x": switches["x"][0], "xp": switches["xp"][0],
     }
-    for clock in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b"):
+    for clock in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p1g", "p1gb", "p2g", "p2gb", "g5", "g5b"):
         ports[clock] = switches[clock][0]
     for net, (layer, box) in ports.items():
         kit.label(core, layer, net, *middle(box))

@@ -6,10 +6,15 @@ import kit
 
 # kind, total width, length, fingers
 SIZES = {
-    "s1n": ("nfet_01v8", 8, 0.15, 2),
-    "s1p": ("pfet_01v8_lvt", 1, 0.35, 1),
-    "s2n": ("nfet_01v8", 8, 0.15, 2),
-    "s2p": ("pfet_01v8_lvt", 1, 0.35, 1),
+    "s1an": ("nfet_01v8", 4, 0.15, 1),
+    "s1ap": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "s1bn": ("nfet_01v8", 4, 0.15, 1),
+    "s1bp": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "s2an": ("nfet_01v8", 4, 0.15, 1),
+    "s2ap": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "s2bn": ("nfet_01v8", 4, 0.15, 1),
+    "s2bp": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "pdn": ("nfet_01v8", 1, 0.15, 1),
     "s3n": ("nfet_01v8", 4, 0.15, 1),
     "s3p": ("pfet_01v8_lvt", 1, 0.35, 1),
     "s4n": ("nfet_01v8", 4, 0.15, 1),
@@ -26,6 +31,11 @@ SIZES = {
     "s9p": ("pfet_01v8_lvt", 1, 0.35, 1),
     "azn": ("nfet_01v8", 6, 0.15, 2),
     "dmn": ("nfet_01v8", 4.5, 0.15, 1),
+    "s1can": ("nfet_01v8", 4, 0.15, 2),
+    "s1cap": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "s1cbn": ("nfet_01v8", 4, 0.15, 1),
+    "s1cbp": ("pfet_01v8_lvt", 0.5, 0.35, 1),
+    "pdcn": ("nfet_01v8", 1, 0.15, 1),
 }
 
 # xrp, mirrored from cells/swnet.spice
@@ -34,8 +44,10 @@ RP_LENGTH = 1.6
 
 # transmission gates: outer stripe net, inner stripe net, NMOS gate, PMOS gate
 SWITCHES = {
-    "s1": ("bot", "inp", "p1", "p1b"),
-    "s2": ("bot", "inn", "p2", "p2b"),
+    "s1a": ("bot_a", "inp", "p1", "p1b"),
+    "s1b": ("bot_b", "inp", "p1g", "p1gb"),
+    "s2a": ("bot_a", "inn", "p2", "p2b"),
+    "s2b": ("bot_b", "inn", "p2g", "p2gb"),
     "s3": ("y", "vref", "p1", "p1b"),
     "s4": ("y", "oa", "p2", "p2b"),
     "s5": ("mid", "oa", "p2", "p2b"),
@@ -45,10 +57,13 @@ SWITCHES = {
     "s9": ("m", "vref", "p2", "p2b"),
 }
 
-# the xp row: the S1 copy held on, and S_p with its dummy, drawn as the same devices as S1 and the
-# S_az T of the x row
+# the xp row: the S1 copy, half A's held on and half B's on in the gain of ten, and S_p with its
+# dummy, drawn as the same devices as the S_az T of the x row
+# Half A's copy has two fingers, because its gate reaches the vdd rail round the device and a
+# single finger has no contact on that side.
 SWITCHES_XP = {
-    "s1": ("botn", "inn", "vdd", "vss"),
+    "s1ca": ("botn_a", "inn", "vdd", "vss"),
+    "s1cb": ("botn_b", "inn", "g5b", "g5"),
     "s8": ("mp", "rp", "p1", "p1b"),
     "s9": ("mp", "vref", "p2", "p2b"),
 }
@@ -58,29 +73,35 @@ SWITCHES_XP = {
 OPTIONS = {"azn": {"viasrc": "+10", "viadrn": "-10"}}
 AUTOZERO_CLOCKS = {"azn": "p1e", "dmn": "p1eb"}
 
+# pull-downs of half B: drain net and gate, with the source on the body ring
+PULL_DOWNS = {"pdn": ("bot_b", "g5")}
+PULL_DOWNS_XP = {"pdcn": ("botn_b", "g5")}
+
 # The l=0.15 generator puts every other gate contact above the fingers. Those are brought round
 # the device in metal 1, on this side (+1 right, -1 left).
-RETURN_SIDE = {"s1n": 1, "s2n": 1, "s8n": 1, "azn": -1}
+RETURN_SIDE = {"s1can": 1, "s8n": 1, "azn": -1}
 
 ROW_X = dict(
     name="swnet_x",
-    order=["s1n", "s1p", "s2n", "s2p", "s3n", "s3p", "s4n", "s4p", "s5n", "s5p", "s6n", "s6p", "s7n", "s7p",
-           "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
+    order=["s1an", "s1ap", "s1bn", "s1bp", "s2an", "s2ap", "s2bn", "s2bp", "pdn", "s3n", "s3p", "s4n", "s4p",
+           "s5n", "s5p", "s6n", "s6p", "s7n", "s7p", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
     switches=SWITCHES,
+    pull_downs=PULL_DOWNS,
     band="x", middle="m",
     top_pins=["inp", "inn", "vref", "out"],
-    lanes=["oa", "y", "bot", "mid", "vref", "m", "inn"],
-    edge_lanes=["y", "bot", "vref", "inn"],
+    lanes=["oa", "y", "bot_a", "bot_b", "mid", "vref", "m", "inn", "inp"],
+    edge_lanes=["y", "bot_a", "bot_b", "vref", "inn"],
     resistor=False,
 )
 ROW_XP = dict(
     name="swnet_xp",
-    order=["s1n", "s1p", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
+    order=["s1can", "s1cap", "s1cbn", "s1cbp", "pdcn", "s8n", "s8p", "s9n", "s9p", "azn", "dmn"],
     switches=SWITCHES_XP,
+    pull_downs=PULL_DOWNS_XP,
     band="xp", middle="mp",
     top_pins=[],
-    lanes=["rp", "botn", "vref", "mp", "inn"],
-    edge_lanes=["botn", "vref", "inn"],
+    lanes=["rp", "botn_a", "botn_b", "vref", "mp", "inn"],
+    edge_lanes=["botn_a", "botn_b", "vref", "inn"],
     resistor=True,
 )
 
@@ -90,13 +111,16 @@ RETURN_ROOM = 0.5
 MARGIN = 0.5
 
 # heights from the bottom edge
-# Every clock has a bus, so the x row's buses can be joined to the mirrored xp row's at the left.
-BUSES = {"p1e": 0.7, "p1eb": 1.5, "p1": 2.3, "p1b": 3.1, "p2": 3.9, "p2b": 4.7}
-JUMPERS = {clock: 0.25 + 0.45 * index for index, clock in enumerate(BUSES)}
-SHIELD = (5.4, 7.7)
-XBAND = (6.25, 6.85)
-GATE_Y = 8.2
-ROW = 9.6
+# Every clock and gain line has a bus, so the x row's buses can be joined to the mirrored xp row's
+# at the left.
+CLOCKS = ["p1e", "p1eb", "p1", "p1b", "p2", "p2b", "p1g", "p1gb", "p2g", "p2gb", "g5", "g5b"]
+BUSES = {clock: 0.7 + 0.8 * index for index, clock in enumerate(CLOCKS)}
+JUMPERS = {clock: 0.25 + 0.45 * index for index, clock in enumerate(CLOCKS)}
+BUS_TOP = max(BUSES.values())
+SHIELD = (BUS_TOP + 0.7, BUS_TOP + 3.0)
+XBAND = (BUS_TOP + 1.55, BUS_TOP + 2.15)
+GATE_Y = BUS_TOP + 3.5
+ROW = BUS_TOP + 4.9
 LOWER = (ROW, ROW + 0.37)
 UPPER = (ROW + 0.51, ROW + 0.88)
 ROW_GAP = 1.0
@@ -113,7 +137,7 @@ def shifted(box, x, y):
 def place_row(library, cell, order):
     """Place every device with its stripe bottoms on ROW and return their outlines and shapes."""
     row = {}
-    cursor = MARGIN
+    cursor = max(JUMPERS.values()) + MARGIN
     for name in order:
         kind, width, length, fingers = SIZES[name]
         device = kit.device(library, kind, w=width / fingers, l=length, nf=fingers, guard=1, topc=0, botc=1,
@@ -180,7 +204,10 @@ def body(cell, device, rail_y):
 
 def strap(cell, stripes, span):
     """Join stripes of one net with a metal-2 strap across span (y0, y1)."""
+    # A narrow device's stripes end below the upper strap, so they are carried up to it in metal 1.
     for box in stripes:
+        if box[3] < span[1]:
+            kit.rect(cell, kit.MET1, box[0], box[1], box[2], span[1])
         kit.via_stack(cell, kit.MET1, kit.MET2, box[0], span[0] + 0.025, box[2], span[1] - 0.025)
     kit.rect(cell, kit.MET2, stripes[0][0], span[0], stripes[-1][2], span[1])
 
@@ -208,6 +235,16 @@ def switches(cell, row, lanes, top, config):
             end = top if net in config["top_pins"] else lanes[net] + LANE_WIDTH / 2
             risers.setdefault(net, []).append(riser(cell, boxes[0], span, end))
     return risers
+
+
+def pull_down(cell, device, net, lanes, risers):
+    """A pull-down with its drain raised to the lane and its source taken up to the body ring's top."""
+    drain, source = device["stripes"]
+    strap(cell, [drain], LOWER)
+    risers.setdefault(net, []).append(riser(cell, drain, LOWER, lanes[net] + LANE_WIDTH / 2))
+    ring = device["ring_top"]
+    kit.rect(cell, kit.MET1, source[0], source[1], source[2], ring[3])
+    kit.via_stack(cell, kit.LI, kit.MET1, source[0], ring[1], source[2], ring[3])
 
 
 def autozero(cell, row, lanes, risers, middle_net):
@@ -267,13 +304,17 @@ def draw_row(library, config):
     for name, device in row.items():
         if name in AUTOZERO_CLOCKS:
             clock = AUTOZERO_CLOCKS[name]
+        elif name in config["pull_downs"]:
+            clock = config["pull_downs"][name][1]
         else:
-            clock = config["switches"][name[:2]][2 if device["nmos"] else 3]
+            clock = config["switches"][name[:-1]][2 if device["nmos"] else 3]
         clocks.setdefault(clock, []).append(gate(cell, device))
         body(cell, device, rail[0] + 0.1)
 
     # sources and drains
     risers = switches(cell, row, lanes, height, config)
+    for name, (net, _) in config["pull_downs"].items():
+        pull_down(cell, row[name], net, lanes, risers)
     autozero(cell, row, lanes, risers, config["middle"])
     pins = {}
     if config["resistor"]:
@@ -293,7 +334,7 @@ def draw_row(library, config):
         pins["oa"] = [(kit.MET2, (width - 0.5, oa_y - LANE_WIDTH / 2, width, oa_y + LANE_WIDTH / 2))]
 
     # clock buses and drops, each bus carried left to its jumper to the other row
-    # The S1 copy's gates are tied on: NMOS up to the vdd rail, PMOS down to the vss shield.
+    # Half A's S1 copy has its gates tied on: NMOS up to the vdd rail, PMOS down to the vss shield.
     for clock, xs in clocks.items():
         if clock == "vdd":
             for x in xs:

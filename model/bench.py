@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import mobsca  # noqa: E402
 from model.netlist import NetlistError, find_roles, flatten, value  # noqa: E402
-from model.params import ParameterError, Params  # noqa: E402
+from model.params import GAIN_FIVE, GAIN_TEN, ParameterError, Params  # noqa: E402
 from model.raw import read_raw  # noqa: E402
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
@@ -66,8 +66,8 @@ def run(work, name, deck):
     return printed
 
 
-def circuit(header, netlist):
-    """The noise bench's two copies of the amplifier, on the netlist that signoff gives."""
+def circuit(header, netlist, gain):
+    """The noise bench's two copies of the amplifier, on the netlist that signoff gives, in one gain setting."""
     top = [line for line in OPEN_TOP.read_text().splitlines() if not line.lower().startswith(".include")]
     bench, control = [], []
     inside = False
@@ -80,15 +80,16 @@ def circuit(header, netlist):
         elif lowered.startswith(".include") or lowered == ".end":
             continue
         elif lowered.startswith(".param"):
-            # the corner's supply comes from the header
-            kept = [word for word in line.split()[1:] if not word.lower().startswith("vdd=")]
+            # the corner's supply comes from the header, and the gain setting from the bench's own reading
+            kept = [word for word in line.split()[1:] if not word.lower().startswith(("vdd=", "gain_five="))]
             if kept:
                 bench.append(" ".join([".param", *kept]))
         else:
             bench.append(line)
         if lowered.startswith(".endc"):
             inside = False
-    lines = [f".include {header}", f".include {netlist}", *top, *bench]
+    setting = f".param gain_five={1 if gain == GAIN_FIVE else 0}"
+    lines = [f".include {header}", setting, f".include {netlist}", *top, *bench]
     return lines, control
 
 
@@ -117,7 +118,7 @@ def mos_probe(copy, device, parameter):
 
 
 BENCH_PORTS = ("inp", "inn", "vref", "out", "oo", "oa")
-CLOCK_PORTS = ("vbp", "p1", "p1b", "p1e", "p1eb", "p2", "p2b")
+CLOCK_PORTS = ("vbp", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p1g", "p1gb", "p2g", "p2gb", "g5", "g5b")
 
 
 def node(copy, net):
@@ -136,8 +137,8 @@ def node(copy, net):
 
 # deck A: the noise bench itself, with the operating point of every device in the core
 
-def operating_point(work, header, netlist, roles, devices):
-    lines, control = circuit(header, netlist)
+def operating_point(work, header, netlist, roles, devices, gain):
+    lines, control = circuit(header, netlist, gain)
     probes = Probes("mq")
     nets = sorted({net for device in devices if device.is_mos for net in device.nets} - {"vdd", "vss", "0"})
     probes.add("vdd", "v(vdd)")
@@ -159,7 +160,7 @@ def operating_point(work, header, netlist, roles, devices):
             for device in roles.group(group):
                 probes.add((phase, group), f"@r.{copy}.xcore.{device.primitive}.rbody[resistance]"
                                            f" + @r.{copy}.xcore.{device.primitive}.rhead[resistance]")
-        for group in ("cc", "cin", "cf", "cin_n", "cf_p"):
+        for group in ("cc", "cin_a", "cin_b", "cf", "cin_n_a", "cin_n_b", "cf_p"):
             for device in roles.group(group):
                 probes.add((phase, device.path, "c"), f"@c.{copy}.xcore.{device.path}.c1[capacitance]")
     probes.add(("hold", "adc", "c"), "@c.xadcc2.c1[capacitance]")
@@ -203,7 +204,7 @@ TRANSISTOR_GROUPS = {
     "second stage": ("second", "source", "source_top"),
     "rz": ("rz",),
     "xp switch": ("s_p", "s_p_out", "s_p_hold", "rp"),
-    "inn source": ("s1_copy",),
+    "inn source": ("s1_copy_a", "s1_copy_b"),
 }
 BENCH_SOURCES = {"rref": "vref source", "rinp": "switches and sources", "rinn": "inn source"}
 
@@ -346,14 +347,14 @@ def width(devices):
 
 # deck C: open-loop gain against output level and the hold loop's time constant
 
-def loop_figures(work, header, netlist):
-    lines, _ = circuit(header, netlist)
+def loop_figures(work, header, netlist, gain):
+    lines, _ = circuit(header, netlist, gain)
     # xp floats in the hold copy and moves with x, so a gain read against it is mostly the OTA's
     # common-mode gain. A bench-only 1 F holds xp at AC, as vref held vp before the core had xp.
     lines.append("cbigp xhold.xcore.xp 0 1")
     control = [".control", "set num_threads=1"]
     for index, level in enumerate(A0_LEVELS):
-        # the hold copy's output sits at x + 10 vin through the bench's open-at-AC path
+        # the hold copy's output sits at x plus the DC path's source, which is open at AC
         control += [f"alter vdc2 dc = {level - 0.35:.6g}", "op",
                     f"let level_{index} = v(oa2)", f"print level_{index}",
                     "ac lin 1 10 10",
@@ -371,8 +372,8 @@ def loop_figures(work, header, netlist):
     for name in [f"level_{index}" for index in indices] + [f"a0_{index}" for index in indices] + ["dc_gain", "f_3db"]:
         if name not in printed:
             raise BenchError(f"the hold loop gave no {name}")
-    if abs(printed["dc_gain"] / mobsca.GAIN - 1) > 0.1:
-        raise BenchError(f"the hold loop's gain from inn is {printed['dc_gain']:.4g}, not {mobsca.GAIN:g}")
+    if abs(printed["dc_gain"] / gain - 1) > 0.1:
+        raise BenchError(f"the hold loop's gain from inn is {printed['dc_gain']:.4g}, not the setting's {gain:g}")
     levels = [printed[f"level_{index}"] for index in indices]
     gains = [printed[f"a0_{index}"] for index in indices]
     return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
@@ -380,8 +381,8 @@ def loop_figures(work, header, netlist):
 
 # parameters from the runs
 
-def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
-    """The model's parameters, in its own names, from the three runs."""
+def gather(roles, devices, values, noise, loop, c_x, c_xp, temp, gain):
+    """The model's parameters, in its own names, from the three runs, in one gain setting."""
     levels, gains, tau = loop
     wiring = roles.wiring
 
@@ -397,21 +398,19 @@ def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
     # Wiring beside a capacitor's plates adds to it. Between d2 and the output it is Miller
     # feedthrough, beside Cc rather than in series with Rz.
     output = ("oo", "oa")
-    coupled = {"cin": 0.0, "cf": 0.0, "cin_n": 0.0, "cf_p": 0.0, "cc": 0.0, "miller": 0.0}
-    pairs = {"cin": [("x", "bot")], "cf": [("x", "y")], "cin_n": [("xp", "botn")], "cf_p": [("xp", "vref")],
+    pairs = {"cin_a": [("x", "bot_a")], "cin_b": [("x", "bot_b")], "cf": [("x", "y")],
+             "cin_n_a": [("xp", "botn_a")], "cin_n_b": [("xp", "botn_b")], "cf_p": [("xp", "vref")],
              "cc": [(roles.nets["cz"], net) for net in output], "miller": [(roles.nets["d2"], net) for net in output]}
+    coupled = {name: 0.0 for name in pairs}
     for a, b, c in wiring:
         for name, nets in pairs.items():
             if frozenset((a, b)) in {frozenset(pair) for pair in nets}:
                 coupled[name] += c
-    cin = capacitance("cin") + coupled["cin"]
-    cf = capacitance("cf") + coupled["cf"]
-    cin_n = capacitance("cin_n") + coupled["cin_n"]
-    cf_p = capacitance("cf_p") + coupled["cf_p"]
+    plates = {name: capacitance(name) + coupled[name] for name in ("cin_a", "cin_b", "cf", "cin_n_a", "cin_n_b", "cf_p")}
 
     model_nodes = {"t": {roles.nets["tail"]}, "d1": {roles.nets["d1"]}, "d2": {roles.nets["d2"]},
-                   "o": {"oo", "oa"}, "bot": {"bot"}, "botn": {"botn"}, "y": {"y"},
-                   "out": {"out", roles.nets["s5"]}}
+                   "o": {"oo", "oa"}, "y": {"y"}, "out": {"out", roles.nets["s5"]},
+                   **{plate: {plate} for plate in mobsca.BOTTOM_PLATES}}
 
     inside_ota = {frozenset(pair) for name in ("cc", "miller") for pair in pairs[name]}
 
@@ -461,14 +460,23 @@ def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
             data[f"kf_{name}"] = kf
         return data, caps
 
+    def half_b(phase, switch):
+        """Half B's resistances: its own gates in the gain of ten, its pull-downs to vss in the gain of five."""
+        if gain == GAIN_FIVE:
+            return {"r_pulldown": resistance(phase, "pulldown"), "r_pulldown_n": resistance(phase, "pulldown_n")}
+        return {"r_input_switch_b": resistance(phase, f"{switch}_b"), "r_input_copy_b": resistance(phase, "s1_copy_b")}
+
+    def bottom_plates(caps):
+        return {f"c_{plate}": caps[plate] for plate in mobsca.BOTTOM_PLATES}
+
     autozero_ota, autozero_caps = ota("autozero")
     hold_ota, hold_caps = ota("hold")
     adc_caps = sum(values[("hold", f"adc{suffix}", parameter)] for suffix in ("n2", "p2") for parameter in ("cdd", "capbd"))
     data = {
+        "gain": gain,
         "temp_c": temp,
         "vref": values[("autozero", "vref")],
-        "cin": cin, "cf": cf, "cx": c_x,
-        "cin_n": cin_n, "cf_p": cf_p, "cxp": c_xp,
+        **plates, "cx": c_x, "cxp": c_xp,
         "cc": capacitance("cc") + coupled["cc"],
         "rz": values[("autozero", "rz")],
         "rp": values[("autozero", "rp")],
@@ -479,20 +487,22 @@ def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
         "autozero": {
             "ota": autozero_ota,
             "r_autozero_switch": resistance("autozero", "s_az", "s_az_out"),
-            "r_input_switch": resistance("autozero", "s1"),
+            "r_input_switch_a": resistance("autozero", "s1_a"),
             "r_reference_switch": resistance("autozero", "s3"),
-            "r_input_copy": resistance("autozero", "s1_copy"),
+            "r_input_copy_a": resistance("autozero", "s1_copy_a"),
             "r_xp_switch": resistance("autozero", "s_p", "s_p_out"),
-            "c_bot": autozero_caps["bot"], "c_botn": autozero_caps["botn"], "c_y": autozero_caps["y"],
+            **half_b("autozero", "s1"),
+            **bottom_plates(autozero_caps), "c_y": autozero_caps["y"],
         },
         "hold": {
             "ota": hold_ota,
-            "r_input_switch": resistance("hold", "s2"),
-            "r_input_copy": resistance("hold", "s1_copy"),
+            "r_input_switch_a": resistance("hold", "s2_a"),
+            "r_input_copy_a": resistance("hold", "s1_copy_a"),
+            **half_b("hold", "s2"),
             "r_feedback_switch": resistance("hold", "s4"),
             "r_output_switch": resistance("hold", "s5_in", "s5_out"),
             "r_adc_switch": 1 / (values[("hold", "adcn2", "gds")] + values[("hold", "adcp2", "gds")]),
-            "c_bot": hold_caps["bot"], "c_botn": hold_caps["botn"], "c_y": hold_caps["y"],
+            **bottom_plates(hold_caps), "c_y": hold_caps["y"],
             "c_pin": hold_caps["out"] + adc_caps,
             "c_adc": values[("hold", "adc", "c")],
         },
@@ -500,6 +510,18 @@ def gather(roles, devices, values, noise, loop, c_x, c_xp, temp):
         "a0_values": gains,
     }
     return data
+
+
+def gain_setting(environ):
+    """The gain from the bench's gain_five parameter: 0 (or unset) for ten, 1 for five."""
+    text = environ.get("SIGNOFF_GAIN_FIVE", "0")
+    try:
+        level = float(text)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_GAIN_FIVE is {text!r}, not 0 (gain of ten) or 1 (gain of five)")
+    return GAIN_FIVE if level else GAIN_TEN
 
 
 def main():
@@ -513,16 +535,17 @@ def main():
         print(f"error: {missing.args[0]} is not set; the model bench runs under signoff", file=sys.stderr)
         return 1
     try:
+        gain = gain_setting(os.environ)
         text = netlist.read_text()
         roles = find_roles(text)
         devices = flatten(text)[0]
-        printed, values = operating_point(work, header, netlist, roles, devices)
+        printed, values = operating_point(work, header, netlist, roles, devices, gain)
         if abs(values["vdd"] - vdd) > 1e-3:
             raise BenchError(f"the deck ran at {values['vdd']} V, not the corner's {vdd} V")
         noise = replicas(work, header, roles, values)
-        loop = loop_figures(work, header, netlist)
+        loop = loop_figures(work, header, netlist, gain)
         c_x, c_xp = (printed[name] * 1e-12 for name in ("c_x_pf", "c_xp_pf"))
-        data = gather(roles, devices, values, noise, loop, c_x, c_xp, temp)
+        data = gather(roles, devices, values, noise, loop, c_x, c_xp, temp, gain)
         params = Params.from_dict(data)
         mobsca.check_gain(params)
         model_uv, terms = mobsca.noise(params)

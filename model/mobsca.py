@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-GAIN = 10.0
 CLOCK_HZ = 500e3
 
 # band of the noise estimate: from 1/(pi T), below which the autozero cancels what both phases
@@ -38,7 +37,10 @@ def integrate(density, f):
 # closed forms
 
 def ktc_input_sampled(temp_c, cin, cf):
-    """kT/Cin sampled on Cin, at the output: (Cin/Cf)^2 kT/Cin (Forbes et al., section V)."""
+    """kT/Cin sampled on the switched Cin, at the output: (Cin/Cf)^2 kT/Cin (Forbes et al., section V).
+
+    In the gain of five only half A is switched, so cin is Cin_A there.
+    """
     return math.sqrt(BOLTZMANN * kelvin(temp_c) / cin) * cin / cf
 
 
@@ -181,8 +183,9 @@ def add_ota(net, ota, p, f, vm, vp, flicker):
     net.source("second", "o", None, noise(ota.gm_source, ota.gamma_source, ota.kf_source))
 
 
-AUTOZERO_NODES = ("inp", "inn", "vref", "bot", "botn", "y", "x", "xp", "o", "t", "d1", "d2", "cz")
-HOLD_NODES = ("inn", "vref", "bot", "botn", "y", "x", "xp", "o", "out", "sample", "t", "d1", "d2", "cz")
+BOTTOM_PLATES = ("bot_a", "bot_b", "botn_a", "botn_b")
+AUTOZERO_NODES = ("inp", "inn", "vref", *BOTTOM_PLATES, "y", "x", "xp", "o", "t", "d1", "d2", "cz")
+HOLD_NODES = ("inn", "vref", *BOTTOM_PLATES, "y", "x", "xp", "o", "out", "sample", "t", "d1", "d2", "cz")
 GROUPS = {
     "first stage": ("pair", "mirror", "tail"),
     "second stage": ("second",),
@@ -233,23 +236,39 @@ def add_sources(net, p, flicker):
 
 
 def add_input_side(net, p, phase, source, flicker):
-    """S1 or S2 in front of Cin's bottom plate, and Cp on x."""
-    net.conductance(source, "bot", 1 / phase.r_input_switch, None if flicker else "switch", p.temp_c)
-    net.capacitor("bot", None, phase.c_bot)
-    net.capacitor("bot", "x", p.cin)
+    """S1 or S2 in front of each half of Cin, and Cp on x.
+
+    In the gain of five, half B's bottom plate sits on its pull-down to vss in both phases.
+    """
+    switch = None if flicker else "switch"
+    net.conductance(source, "bot_a", 1 / phase.r_input_switch_a, switch, p.temp_c)
+    if p.gain_five:
+        net.conductance("bot_b", None, 1 / phase.r_pulldown, switch, p.temp_c)
+    else:
+        net.conductance(source, "bot_b", 1 / phase.r_input_switch_b, switch, p.temp_c)
+    for plate, cin, c_plate in (("bot_a", p.cin_a, phase.c_bot_a), ("bot_b", p.cin_b, phase.c_bot_b)):
+        net.capacitor(plate, None, c_plate)
+        net.capacitor(plate, "x", cin)
     net.capacitor("x", None, p.cp)
 
 
 def add_xp_side(net, p, phase, flicker, held):
-    """Cin_n from xp to botn behind the copy of S1, Cf_p to vref, Cp_xp, and S_p to vref when held.
+    """Cin_n from xp to botn_a and botn_b behind the copies of S1, Cf_p to vref, Cp_xp, and S_p to vref when held.
 
-    S_p stands for its T of gates in series with the resistor, R_p = R_gates + R_xrp.
+    In the gain of five, botn_b sits on its pull-down to vss instead of its copy of S1. S_p stands
+    for its T of gates in series with the resistor, R_p = R_gates + R_xrp.
     """
     temp = p.temp_c
-    # the copy of S1 is in series with the inn source, so it goes in that group
-    net.conductance("inn", "botn", 1 / phase.r_input_copy, None if flicker else "inn source", temp)
-    net.capacitor("botn", None, phase.c_botn)
-    net.capacitor("botn", "xp", p.cin_n)
+    # the copies of S1 are in series with the inn source, so they go in that group
+    copy = None if flicker else "inn source"
+    net.conductance("inn", "botn_a", 1 / phase.r_input_copy_a, copy, temp)
+    if p.gain_five:
+        net.conductance("botn_b", None, 1 / phase.r_pulldown_n, None if flicker else "switch", temp)
+    else:
+        net.conductance("inn", "botn_b", 1 / phase.r_input_copy_b, copy, temp)
+    for plate, cin_n, c_plate in (("botn_a", p.cin_n_a, phase.c_botn_a), ("botn_b", p.cin_n_b, phase.c_botn_b)):
+        net.capacitor(plate, None, c_plate)
+        net.capacitor(plate, "xp", cin_n)
     net.capacitor("xp", "vref", p.cf_p)
     net.capacitor("xp", None, p.cp_xp)
     if held:
@@ -303,18 +322,19 @@ def hold_network(p, f, flicker=False, opened=False):
 # noise terms, each an output power in V^2
 
 def x_weights(p):
-    """The charge frozen on x over Cf: Q_x = Cin (v_x - v_bot) + Cf (v_x - v_y) + Cp v_x."""
-    return {"x": p.cx / p.cf, "bot": -p.cin / p.cf, "y": -1.0}
+    """The charge frozen on x over Cf: Q_x = Cin_A (v_x - v_bot_a) + Cin_B (v_x - v_bot_b) + Cf (v_x - v_y) + Cp v_x."""
+    return {"x": p.cx / p.cf, "bot_a": -p.cin_a / p.cf, "bot_b": -p.cin_b / p.cf, "y": -1.0}
 
 
 def xp_weights(p):
     """The charge frozen on xp at the output: -w Q_xp / Cf, w = C_x / C_xp.
 
-    Q_xp = Cin_n (v_xp - v_botn) + Cf_p (v_xp - v_vref) + Cp_xp v_xp. In the hold phase that charge
-    moves xp by Q_xp / C_xp, and the loop moves x with it.
+    Q_xp = Cin_n_A (v_xp - v_botn_a) + Cin_n_B (v_xp - v_botn_b) + Cf_p (v_xp - v_vref) + Cp_xp v_xp.
+    In the hold phase that charge moves xp by Q_xp / C_xp, and the loop moves x with it.
     """
     w = p.xp_weight
-    return {"xp": -w * p.cxp / p.cf, "botn": w * p.cin_n / p.cf, "vref": w * p.cf_p / p.cf}
+    return {"xp": -w * p.cxp / p.cf, "botn_a": w * p.cin_n_a / p.cf, "botn_b": w * p.cin_n_b / p.cf,
+            "vref": w * p.cf_p / p.cf}
 
 
 def autozero_weights(p):
@@ -385,7 +405,7 @@ def closed_forms(p):
     k_in = 2 * (az.kf_in + az.kf_load) / az.gm_in ** 2
     f_c = az.gm_in / (2 * math.pi * p.cc)
     values = {
-        "input kT/C": ktc_input_sampled(p.temp_c, p.cin, p.cf),
+        "input kT/C": ktc_input_sampled(p.temp_c, p.cin_sampled, p.cf),
         "autozero kT/C": ktc_autozero(p.temp_c, p.cx, p.cf),
         "autozero xp kT/C": ktc_xp(p.temp_c, p.cxp, p.cx, p.cf),
         "autozero first stage": hold / math.sqrt(p.beta),
@@ -418,9 +438,9 @@ def gain_error(p, output):
 
 def step_gain_error(p, low=0.05, high=0.1):
     """Gain error in % as the gain bench reads it, from the outputs at two inputs."""
-    error = {vin: gain_error(p, p.vref + GAIN * vin)[0] / 100 for vin in (low, high)}
-    out = {vin: GAIN * vin * (1 + error[vin]) for vin in (low, high)}
-    return 100 * ((out[high] - out[low]) / (GAIN * (high - low)) - 1)
+    error = {vin: gain_error(p, p.vref + p.gain * vin)[0] / 100 for vin in (low, high)}
+    out = {vin: p.gain * vin * (1 + error[vin]) for vin in (low, high)}
+    return 100 * ((out[high] - out[low]) / (p.gain * (high - low)) - 1)
 
 
 def settling_error(p, step):
@@ -439,10 +459,15 @@ def offset(p):
 
 
 def check_gain(p, tolerance=0.02):
-    """Cin/Cf must give the gain of ten within the tolerance, or the array is wrong."""
-    ratio = p.cin / p.cf
-    if abs(ratio / GAIN - 1) > tolerance:
-        raise ConsistencyError(f"Cin/Cf is {ratio:.3g}, not the gain of {GAIN:g} (cin {p.cin:.4g} F, cf {p.cf:.4g} F)")
+    """The switched Cin over Cf must give the setting's gain within the tolerance, or the array is wrong.
+
+    That is Cin_A/Cf in the gain of five and (Cin_A + Cin_B)/Cf in the gain of ten.
+    """
+    ratio = p.cin_sampled / p.cf
+    if abs(ratio / p.gain - 1) > tolerance:
+        switched = "Cin_A" if p.gain_five else "Cin"
+        raise ConsistencyError(f"{switched}/Cf is {ratio:.3g}, not the gain of {p.gain:g} "
+                               f"(cin_a {p.cin_a:.4g} F, cin_b {p.cin_b:.4g} F, cf {p.cf:.4g} F)")
     if p.cx < p.cin + p.cf:
         raise ConsistencyError(f"C_x {p.cx:.4g} F is less than Cin + Cf {p.cin + p.cf:.4g} F")
     return ratio

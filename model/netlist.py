@@ -204,10 +204,20 @@ def find_roles(text, top="core"):
     cz = single_net_plain(rz, d2, "Rz")
     mims = [d for d in devices if d.kind == "cap_mim_m3_1"]
     cc = need([d for d in mims if frozenset(d.nets[:2]) == frozenset((cz, "oo"))], "Cc")
-    cin = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("x", "bot"))], "Cin")
-    cf = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("x", "y"))], "Cf")
-    cin_n = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("xp", "botn"))], "Cin_n")
-    cf_p = need([d for d in mims if frozenset(d.nets[:2]) == frozenset(("xp", "vref"))], "Cf_p")
+
+    def plates(upper, lower, what):
+        return need([d for d in mims if frozenset(d.nets[:2]) == frozenset((upper, lower))], what)
+
+    cin_a, cin_b = plates("x", "bot_a", "Cin's half A"), plates("x", "bot_b", "Cin's half B")
+    cin_n_a, cin_n_b = plates("xp", "botn_a", "Cin_n's half A"), plates("xp", "botn_b", "Cin_n's half B")
+    cf = plates("x", "y", "Cf")
+    cf_p = plates("xp", "vref", "Cf_p")
+
+    # Half B is the half with the pull-down to vss. One on half A means the halves are swapped,
+    # and the model would then switch the held half.
+    for half_a in ("bot_a", "botn_a"):
+        if between(devices, half_a, "vss"):
+            raise NetlistError(f"{half_a} has a pull-down to vss, which only half B may have: are the halves swapped?")
 
     on_x = [d for d in mos(devices) if "x" in d.ends() and d.ends() != frozenset(("x",))]
     az_net = single_net(need(on_x, "S_az"), "x", "S_az")
@@ -227,16 +237,22 @@ def find_roles(text, top="core"):
         "mirror_d1": mirror_d1, "mirror_d2": mirror_d2,
         "second": second, "source": source, "source_top": source_top,
         "tail": tail_low, "tail_top": tail_top,
-        "rz": rz, "cc": cc, "cin": cin, "cf": cf,
+        "rz": rz, "cc": cc, "cf": cf,
+        "cin_a": cin_a, "cin_b": cin_b, "cin_n_a": cin_n_a, "cin_n_b": cin_n_b,
         "s_az": on_x, "s_az_out": need(between(devices, az_net, "oa"), "S_az's gate to oa"),
-        "s1": need(between(devices, "inp", "bot"), "S1"),
-        "s2": need(between(devices, "inn", "bot"), "S2"),
+        "s1_a": need(between(devices, "inp", "bot_a"), "S1 of half A"),
+        "s1_b": need(between(devices, "inp", "bot_b"), "S1 of half B"),
+        "s2_a": need(between(devices, "inn", "bot_a"), "S2 of half A"),
+        "s2_b": need(between(devices, "inn", "bot_b"), "S2 of half B"),
+        "pulldown": need(between(devices, "bot_b", "vss"), "half B's pull-down to vss"),
         "s3": need(between(devices, "vref", "y"), "S3"),
         "s4": need(between(devices, "y", "oa"), "S4"),
         "s5_in": s5,
         "s5_out": need(between(devices, s5_net, "out"), "S5's gate to out"),
-        "cin_n": cin_n, "cf_p": cf_p,
-        "s1_copy": need(between(devices, "inn", "botn"), "the copy of S1"),
+        "cf_p": cf_p,
+        "s1_copy_a": need(between(devices, "inn", "botn_a"), "the copy of S1 on half A of Cin_n"),
+        "s1_copy_b": need(between(devices, "inn", "botn_b"), "the copy of S1 on half B of Cin_n"),
+        "pulldown_n": need(between(devices, "botn_b", "vss"), "the pull-down to vss of half B of Cin_n"),
         "s_p": on_xp, "s_p_out": p_out, "s_p_hold": p_hold, "rp": rp,
     }
     nets = {"tail": tail, "d1": d1, "d2": d2, "cz": cz, "az": az_net, "s5": s5_net,

@@ -5,6 +5,12 @@ import math
 from dataclasses import dataclass, fields
 
 
+# the two settings of the gain5 pin, low and high
+GAIN_TEN = 10.0
+GAIN_FIVE = 5.0
+GAINS = (GAIN_TEN, GAIN_FIVE)
+
+
 class ParameterError(ValueError):
     pass
 
@@ -46,10 +52,14 @@ class _Numbers:
     ZERO = ()
 
     @classmethod
-    def read(cls, data, path=""):
+    def read(cls, data, path="", absent=()):
+        """Every number of the block except those in absent, which the data must not hold either."""
         values = {}
         for field in fields(cls):
-            if field.type is float or field.type == "float":
+            if field.name in absent:
+                if field.name in data:
+                    raise ParameterError(f"parameter {path}{field.name} does not belong to this gain setting")
+            elif field.type is float or field.type == "float":
                 values[field.name] = _number(data, path, field.name, field.name in cls.SIGNED, field.name in cls.ZERO)
         return values
 
@@ -97,39 +107,59 @@ class Ota(_Numbers):
 
 
 class _Phase(_Numbers):
-    """A phase's switches and loads, with the OTA's operating point in that phase."""
+    """A phase's switches and loads, with the OTA's operating point in that phase.
+
+    Half B of Cin and of Cin_n has its own gates in the gain of ten and its pull-downs to vss in
+    the gain of five, so each setting has only its own half-B resistances.
+    """
+
+    GAIN_TEN_ONLY = ("r_input_switch_b", "r_input_copy_b")
+    GAIN_FIVE_ONLY = ("r_pulldown", "r_pulldown_n")
 
     @classmethod
-    def from_dict(cls, data, path):
-        return cls(ota=Ota.from_dict(_section(data, path, "ota"), f"{path}ota."), **cls.read(data, path))
+    def from_dict(cls, data, path, gain):
+        absent = cls.GAIN_FIVE_ONLY if gain == GAIN_TEN else cls.GAIN_TEN_ONLY
+        return cls(ota=Ota.from_dict(_section(data, path, "ota"), f"{path}ota."), **cls.read(data, path, absent))
 
 
 @dataclass(frozen=True)
 class Autozero(_Phase):
     ota: Ota
     r_autozero_switch: float
-    r_input_switch: float
+    r_input_switch_a: float
     r_reference_switch: float
-    r_input_copy: float
+    r_input_copy_a: float
     r_xp_switch: float
-    c_bot: float
-    c_botn: float
+    c_bot_a: float
+    c_bot_b: float
+    c_botn_a: float
+    c_botn_b: float
     c_y: float
+    r_input_switch_b: float = None
+    r_input_copy_b: float = None
+    r_pulldown: float = None
+    r_pulldown_n: float = None
 
 
 @dataclass(frozen=True)
 class Hold(_Phase):
     ota: Ota
-    r_input_switch: float
-    r_input_copy: float
+    r_input_switch_a: float
+    r_input_copy_a: float
     r_feedback_switch: float
     r_output_switch: float
     r_adc_switch: float
-    c_bot: float
-    c_botn: float
+    c_bot_a: float
+    c_bot_b: float
+    c_botn_a: float
+    c_botn_b: float
     c_y: float
     c_pin: float
     c_adc: float
+    r_input_switch_b: float = None
+    r_input_copy_b: float = None
+    r_pulldown: float = None
+    r_pulldown_n: float = None
 
 
 @dataclass(frozen=True)
@@ -138,12 +168,15 @@ class Params(_Numbers):
 
     SIGNED = ("temp_c", "ota_offset")
 
+    gain: float
     temp_c: float
     vref: float
-    cin: float
+    cin_a: float
+    cin_b: float
     cf: float
     cx: float
-    cin_n: float
+    cin_n_a: float
+    cin_n_b: float
     cf_p: float
     cxp: float
     cc: float
@@ -157,6 +190,23 @@ class Params(_Numbers):
     hold: Hold
     a0_levels: list
     a0_values: list
+
+    @property
+    def gain_five(self):
+        return self.gain == GAIN_FIVE
+
+    @property
+    def cin(self):
+        return self.cin_a + self.cin_b
+
+    @property
+    def cin_n(self):
+        return self.cin_n_a + self.cin_n_b
+
+    @property
+    def cin_sampled(self):
+        """The part of Cin that samples the input: half A alone in the gain of five."""
+        return self.cin_a if self.gain_five else self.cin
 
     @property
     def cp(self):
@@ -180,18 +230,21 @@ class Params(_Numbers):
         if not isinstance(data, dict):
             raise ParameterError(f"parameters must be a table, not {type(data).__name__}")
         values = cls.read(data)
+        if values["gain"] not in GAINS:
+            raise ParameterError(f"parameter gain must be {GAIN_TEN:g} or {GAIN_FIVE:g}, not {values['gain']:g}")
         levels = _list(data, "", "a0_levels")
         gains = _list(data, "", "a0_values")
         if len(levels) != len(gains):
             raise ParameterError(f"parameter a0_values has {len(gains)} entries for {len(levels)} a0_levels")
         if levels != sorted(levels):
             raise ParameterError("parameter a0_levels must rise")
-        if values["cx"] <= values["cin"] + values["cf"]:
+        if values["cx"] <= values["cin_a"] + values["cin_b"] + values["cf"]:
             raise ParameterError("parameter cx must exceed cin + cf, because C_x also holds the parasitic Cp")
-        if values["cxp"] <= values["cin_n"] + values["cf_p"]:
+        if values["cxp"] <= values["cin_n_a"] + values["cin_n_b"] + values["cf_p"]:
             raise ParameterError("parameter cxp must exceed cin_n + cf_p, because C_xp also holds its own parasitic")
-        return cls(autozero=Autozero.from_dict(_section(data, "", "autozero"), "autozero."),
-                   hold=Hold.from_dict(_section(data, "", "hold"), "hold."),
+        gain = values["gain"]
+        return cls(autozero=Autozero.from_dict(_section(data, "", "autozero"), "autozero.", gain),
+                   hold=Hold.from_dict(_section(data, "", "hold"), "hold.", gain),
                    a0_levels=levels, a0_values=gains, **values)
 
     @classmethod

@@ -40,9 +40,9 @@ def hold_output(p, vin, previous):
 
     When S5 closes, the ADC's 1 pF still holds the previous sample and shares its charge with
     oa, which starts from vref. The OTA then slews at I_tail/Cc and settles with tau towards
-    vref + 10 vin, less the finite gain's shift at that level.
+    vref + G vin, with G the setting's gain, less the finite gain's shift at that level.
     """
-    target = p.vref + mobsca.GAIN * vin
+    target = p.vref + p.gain * vin
     final = target + mobsca.finite_gain_shift(p, target) + mobsca.offset(p)
     c_load = p.cf * (p.cx - p.cf) / p.cx + p.hold.ota.c_out
     start = (p.vref * c_load + previous * p.hold.c_adc) / (c_load + p.hold.c_adc)
@@ -99,11 +99,11 @@ def ramp_record(p, samples=SAMPLES):
     """A 0 to 100 mV ramp, noiseless: gain error and deviation from the best-fit line in % of 1 V."""
     vin = np.linspace(0.0, 0.1, samples)
     out = run_record(p, vin)
-    ideal = p.vref + mobsca.GAIN * vin
+    ideal = p.vref + p.gain * vin
     slope, intercept = np.polyfit(vin, out, 1)
     inl = (out - (slope * vin + intercept)) * 100
     with np.errstate(divide="ignore", invalid="ignore"):
-        gain_error = (out - ideal) / (mobsca.GAIN * vin) * 100
+        gain_error = (out - ideal) / (p.gain * vin) * 100
     return vin, gain_error, inl
 
 

@@ -79,3 +79,25 @@ def test_ripple_table_missing_figure_fails(tmp_path):
     folder = ripple_logs(tmp_path, skip=("ripple_supply", "ff_hot", "1p5625"))
     with pytest.raises(datasheet_tables.MissingRun, match="ripple_supply_mv_1p5625"):
         datasheet_tables.ripple_table(folder)
+
+
+def five_figures():
+    return {("gain_error_typ", "tt"): -0.29, ("gain_error_five", "tt"): -0.27,
+            ("gain_error", "ff_hot"): -0.40, ("gain_error_five", "ff_hot"): -0.38,
+            ("noise", "tt"): 950.0, ("noise", "ff_cold"): 1060.0,
+            ("noise_five", "tt"): 880.0, ("noise_five", "ff_cold"): 990.0}
+
+
+def test_gain_five_beside_gain_ten(tmp_path):
+    rows = "\n".join(datasheet_tables.gain_five_table(tmp_path, five_figures()))
+    # tt takes the typical row of the gain of ten, ff_hot the every-corner row
+    assert "     - tt\n     - -0.29 %\n     - -0.27 %" in rows
+    assert "     - ff_hot\n     - -0.40 %\n     - -0.38 %" in rows
+    # input-referred: the worst output noise of each setting over its gain
+    assert rows.endswith("     - 106 uV\n     - 198 uV")
+
+
+def test_gain_five_without_noise_fails(tmp_path):
+    figures = {key: value for key, value in five_figures().items() if key[0] != "noise_five"}
+    with pytest.raises(datasheet_tables.MissingRun, match="noise_five"):
+        datasheet_tables.gain_five_table(tmp_path, figures)

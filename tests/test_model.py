@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import mobsca  # noqa: E402
-from model.bench import BenchError, contributions, effective_ends, split_flicker  # noqa: E402
+from model.bench import BenchError, contributions, effective_ends, gain_setting, split_flicker  # noqa: E402
 from model.netlist import Device, NetlistError, find_roles  # noqa: E402
 from model.netlist import value as netlist_value  # noqa: E402
 from model.params import ParameterError, Params  # noqa: E402
@@ -34,11 +34,38 @@ def params(data):
     return Params.from_dict(data)
 
 
+def gain_five(data):
+    """The case in the gain of five: half B on its pull-downs, at their on-resistance at tt."""
+    data = copy.deepcopy(data)
+    data["gain"] = 5.0
+    for phase in ("autozero", "hold"):
+        values = data[phase]
+        del values["r_input_switch_b"], values["r_input_copy_b"]
+        values["r_pulldown"] = values["r_pulldown_n"] = 665.6
+    return data
+
+
 # kT/C
 
 def test_input_sampled_ktc_of_one_picofarad_at_300_k():
     microvolts = mobsca.ktc_input_sampled(300 - 273.15, 1e-12, 0.1e-12) * 1e6
     assert microvolts == pytest.approx(644, rel=0.01)
+
+
+def test_input_sampled_ktc_of_half_a_in_the_gain_of_five(data):
+    # (0.5 pF / 0.1 pF) sqrt(kT / 0.5 pF) at 300 K is 5 x 91.0 uV
+    data = gain_five(data)
+    data["temp_c"] = 300 - 273.15
+    data["cin_a"], data["cf"] = 0.5e-12, 0.1e-12
+    data["cx"] = data["cin_a"] + data["cin_b"] + data["cf"] + 0.2e-12
+    assert mobsca.closed_forms(params(data))["input kT/C"] == pytest.approx(455.1, rel=1e-3)
+
+
+def test_input_sampled_ktc_of_the_whole_array_in_the_gain_of_ten(data):
+    data["temp_c"] = 300 - 273.15
+    data["cin_a"], data["cin_b"], data["cf"] = 0.5e-12, 0.5e-12, 0.1e-12
+    data["cx"] = 1.3e-12
+    assert mobsca.closed_forms(params(data))["input kT/C"] == pytest.approx(643.6, rel=1e-3)
 
 
 def test_autozero_ktc_uses_the_whole_of_c_x():
@@ -64,18 +91,19 @@ def test_network_gives_kt_over_c_for_a_resistor_and_capacitor():
 
 
 def xp_loop(p, f):
-    """The autozero phase's xp side alone: sources, copy of S1, Cin_n, Cf_p, Cp_xp and S_p."""
-    net = mobsca.Network(("inn", "vref", "botn", "xp"), f)
+    """The autozero phase's xp side alone: sources, copies of S1 or the pull-down, Cin_n, Cf_p, Cp_xp and S_p."""
+    net = mobsca.Network(("inn", "vref", "botn_a", "botn_b", "xp"), f)
     mobsca.add_sources(net, p, flicker=False)
     mobsca.add_xp_side(net, p, p.autozero, flicker=False, held=True)
     return net
 
 
-def test_xp_loop_freezes_kt_c_xp(data):
+@pytest.mark.parametrize("setting", ["ten", "five"])
+def test_xp_loop_freezes_kt_c_xp(data, setting):
     # every node of that RC network has capacitance, so the charge on xp is kT C_xp whatever the resistors
-    p = params(data)
+    p = params(gain_five(data) if setting == "five" else data)
     f = mobsca.frequencies(1.0, 1e13)
-    groups = {"all": ("xp switch", "vref source", "inn source")}
+    groups = {"all": ("xp switch", "vref source", "inn source", "switch")}
     power = xp_loop(p, f).output_power(mobsca.xp_weights(p), groups, f)["all"]
     assert math.sqrt(power) == pytest.approx(mobsca.ktc_xp(p.temp_c, p.cxp, p.cx, p.cf), rel=0.01)
 
@@ -94,12 +122,15 @@ def inn_response(data):
 
 
 def test_inn_reaching_x_and_xp_alike_cancels_in_the_hold_phase(data):
-    data["cin_n"], data["cf_p"], data["cxp"] = data["cin"], data["cf"], data["cx"]
-    data["hold"]["r_input_copy"] = data["hold"]["r_input_switch"]
-    data["hold"]["c_botn"] = data["hold"]["c_bot"]
+    data["cin_n_a"], data["cin_n_b"] = data["cin_a"], data["cin_b"]
+    data["cf_p"], data["cxp"] = data["cf"], data["cx"]
+    hold = data["hold"]
+    for half in ("a", "b"):
+        hold[f"r_input_copy_{half}"] = hold[f"r_input_switch_{half}"]
+        hold[f"c_botn_{half}"] = hold[f"c_bot_{half}"]
     balanced = inn_response(data)
-    # the copy of S1 opened, so inn reaches x alone
-    data["hold"]["r_input_copy"] = 1e15
+    # the copies of S1 opened, so inn reaches x alone
+    hold["r_input_copy_a"] = hold["r_input_copy_b"] = 1e15
     single = inn_response(data)
     # Above the loop's crossover Cf still carries x's step to the output, which xp lacks.
     crossing, _ = mobsca.phase_margin(params(data), "hold")
@@ -186,19 +217,86 @@ def test_case_passes_the_gain_check(data):
     assert mobsca.check_gain(params(data)) == pytest.approx(10, rel=0.02)
 
 
-@pytest.mark.parametrize("name", ["cin", "cf"])
+def enough_c_x(data):
+    data["cx"] = max(data["cx"], (data["cin_a"] + data["cin_b"] + data["cf"]) * 1.1)
+
+
+@pytest.mark.parametrize("names", [("cin_a", "cin_b"), ("cf",)])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_capacitor_off_by_two_fails(data, name, factor):
-    data[name] *= factor
-    data["cx"] = max(data["cx"], data["cin"] + data["cf"]) * 1.1
+def test_capacitor_off_by_two_fails(data, names, factor):
+    for name in names:
+        data[name] *= factor
+    enough_c_x(data)
     with pytest.raises(mobsca.ConsistencyError, match="gain"):
         mobsca.check_gain(params(data))
 
 
 def test_swapped_cin_and_cf_fails(data):
-    data["cin"], data["cf"] = data["cf"], data["cin"]
+    data["cin_a"], data["cin_b"], data["cf"] = data["cf"] / 2, data["cf"] / 2, data["cin_a"] + data["cin_b"]
     with pytest.raises(mobsca.ConsistencyError):
         mobsca.check_gain(params(data))
+
+
+# consistency with the gain of five
+
+def test_half_a_over_cf_of_five_passes():
+    data = gain_five(json.loads((CASES / "model_params.json").read_text()))
+    assert data["cin_a"] / data["cf"] == pytest.approx(5)
+    assert mobsca.check_gain(params(data)) == pytest.approx(5, rel=0.02)
+
+
+def test_unsplit_array_read_as_the_gain_of_five_fails(data):
+    # all 40 units on half A, as before the split, give Cin_A/Cf = 10
+    data = gain_five(data)
+    data["cin_a"], data["cin_b"] = data["cin_a"] + data["cin_b"], 1e-15
+    with pytest.raises(mobsca.ConsistencyError, match="Cin_A/Cf is 10.*gain of 5"):
+        mobsca.check_gain(params(data))
+
+
+def test_gain_of_five_reads_half_a_not_half_b(data):
+    # 20 and 12 units: half A gives five, and the halves swapped give three
+    data = gain_five(data)
+    unit = data["cf"] / 4
+    data["cin_a"], data["cin_b"] = 20 * unit, 12 * unit
+    assert mobsca.check_gain(params(data)) == pytest.approx(5)
+    data["cin_a"], data["cin_b"] = data["cin_b"], data["cin_a"]
+    with pytest.raises(mobsca.ConsistencyError, match="Cin_A/Cf is 3"):
+        mobsca.check_gain(params(data))
+
+
+def test_gain_of_ten_array_read_as_the_gain_of_five_fails(data):
+    # both halves of a gain-of-ten reading taken as half A
+    data = gain_five(data)
+    data["cin_a"] *= 2
+    enough_c_x(data)
+    with pytest.raises(mobsca.ConsistencyError, match="not the gain of 5"):
+        mobsca.check_gain(params(data))
+
+
+def test_gain_of_five_array_read_as_the_gain_of_ten_fails(data):
+    data["cin_b"] = 1e-15
+    with pytest.raises(mobsca.ConsistencyError, match="not the gain of 10"):
+        mobsca.check_gain(params(data))
+
+
+@pytest.mark.parametrize("gain", [7.5, 20.0, 1.0])
+def test_gain_other_than_ten_or_five_fails(data, gain):
+    data["gain"] = gain
+    with pytest.raises(ParameterError, match="gain must be 10 or 5"):
+        params(data)
+
+
+def test_pull_down_in_the_gain_of_ten_fails(data):
+    data["hold"]["r_pulldown"] = 150.0
+    with pytest.raises(ParameterError, match=r"hold\.r_pulldown does not belong"):
+        params(data)
+
+
+def test_missing_pull_down_in_the_gain_of_five_is_named(data):
+    data = gain_five(data)
+    del data["autozero"]["r_pulldown_n"]
+    with pytest.raises(ParameterError, match=r"autozero\.r_pulldown_n.*missing"):
+        params(data)
 
 
 # worst corner
@@ -246,13 +344,13 @@ def test_gain_table_of_unequal_length_fails(data):
 
 
 def test_c_x_below_cin_plus_cf_fails(data):
-    data["cx"] = data["cin"]
+    data["cx"] = data["cin_a"] + data["cin_b"]
     with pytest.raises(ParameterError, match="cx"):
         params(data)
 
 
 def test_c_xp_below_cin_n_plus_cf_p_fails(data):
-    data["cxp"] = data["cin_n"]
+    data["cxp"] = data["cin_n_a"] + data["cin_n_b"]
     with pytest.raises(ParameterError, match="cxp"):
         params(data)
 
@@ -267,7 +365,7 @@ def test_unreadable_json_fails():
 def test_finite_gain_error(data):
     data["a0_values"] = [1000.0] * len(data["a0_levels"])
     data["cx"] = 10 * data["cf"]
-    data["cin"] = 9 * data["cf"] - 1e-15
+    data["cin_a"] = data["cin_b"] = 4.5 * data["cf"] - 1e-15
     p = params(data)
     error, a0 = mobsca.gain_error(p, 1.0)
     assert a0 == pytest.approx(1000)
@@ -324,6 +422,18 @@ def test_effective_drain_in_either_order(model, high, expected):
     assert effective_ends(device, voltage.get) == expected
 
 
+@pytest.mark.parametrize("environ, gain", [({}, 10), ({"SIGNOFF_GAIN_FIVE": "0"}, 10),
+                                           ({"SIGNOFF_GAIN_FIVE": "1.0"}, 5), ({"SIGNOFF_GAIN_FIVE": "1"}, 5)])
+def test_gain_setting_from_the_environment(environ, gain):
+    assert gain_setting(environ) == gain
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "yes", "", "nan"])
+def test_garbled_gain_setting_fails(text):
+    with pytest.raises(BenchError, match="SIGNOFF_GAIN_FIVE"):
+        gain_setting({"SIGNOFF_GAIN_FIVE": text})
+
+
 @pytest.mark.parametrize("text, number", [("0.49f", 0.49e-15), ("1.2fF", 1.2e-15), ("2.1e-15", 2.1e-15),
                                           ("3Meg", 3e6), ("3m", 3e-3), ("9.85", 9.85), ("1k", 1e3),
                                           ("40a", 40e-18)])
@@ -346,12 +456,17 @@ def test_roles_of_the_core_schematic():
     assert roles.nets["d2"] == "xota.d2"
     assert [device.path for device in roles.group("second")] == ["xota.xm6"]
     assert [device.path for device in roles.group("pair_x")] == ["xota.xm1"]
-    assert len(roles.group("cin")) == 10 * len(roles.group("cf"))
+    assert len(roles.group("cin_a")) == len(roles.group("cin_b")) == 5 * len(roles.group("cf"))
     assert roles.group("rz")[0].nets[:2] == ("xota.d2", "xota.cz")
     assert [device.path for device in roles.group("pair_xp")] == ["xota.xm2"]
-    assert len(roles.group("cin_n")) == len(roles.group("cin"))
+    assert len(roles.group("cin_n_a")) == len(roles.group("cin_n_b")) == len(roles.group("cin_a"))
     assert len(roles.group("cf_p")) == len(roles.group("cf"))
-    assert [device.path for device in roles.group("s1_copy")] == ["xsw.xs1cn", "xsw.xs1cp"]
+    assert [device.path for device in roles.group("s1_a")] == ["xsw.xs1an", "xsw.xs1ap"]
+    assert [device.path for device in roles.group("s2_b")] == ["xsw.xs2bn", "xsw.xs2bp"]
+    assert [device.path for device in roles.group("pulldown")] == ["xsw.xs6n"]
+    assert [device.path for device in roles.group("s1_copy_a")] == ["xsw.xs1can", "xsw.xs1cap"]
+    assert [device.path for device in roles.group("s1_copy_b")] == ["xsw.xs1cbn", "xsw.xs1cbp"]
+    assert [device.path for device in roles.group("pulldown_n")] == ["xsw.xs6cn"]
     assert [device.path for device in roles.group("s_p")] == ["xsw.xpazn"]
     assert [device.path for device in roles.group("s_p_out")] == ["xsw.xpaz2n", "xsw.xpaz2p"]
     assert [device.path for device in roles.group("s_p_hold")] == ["xsw.xpazsn", "xsw.xpazsp"]
@@ -370,8 +485,23 @@ def test_roles_fail_without_the_resistor_of_s_p():
         find_roles(text)
 
 
+def test_roles_fail_without_the_pull_down_of_half_b():
+    text = "\n".join(line for line in core_schematic().splitlines() if not line.startswith("xs6n "))
+    with pytest.raises(NetlistError, match="half B's pull-down"):
+        find_roles(text)
+
+
+@pytest.mark.parametrize("old, new", [("xs6n bot_b", "xs6n bot_a"), ("xs6cn botn_b", "xs6cn botn_a")])
+def test_roles_fail_with_the_halves_swapped(old, new):
+    text = core_schematic()
+    assert old in text
+    text = text.replace(old, new)
+    with pytest.raises(NetlistError, match="halves swapped"):
+        find_roles(text)
+
+
 def test_roles_fail_on_an_unknown_element():
-    line = "xcap x xp bot botn y vref vss caparray"
+    line = "xcap x xp bot_a bot_b botn_a botn_b y vref vss caparray"
     text = core_schematic()
     assert line in text
     text = text.replace(line, line + "\nrleak x vss 1g")

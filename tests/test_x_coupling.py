@@ -31,11 +31,12 @@ def test_known_answer_xp():
     figures = x_coupling.measure(CASE.read_text())
     assert figures["cin_n_units"] == 10
     assert figures["cf_p_units"] == 1
+    # 50 fF to half A and 30 fF to half B
     assert figures["xp_botn_ff"] == pytest.approx(80.0)
     assert figures["xp_y_ff"] == pytest.approx(0.05)
     # oa 0.04, oo 0.02, out 0.01 and y 0.05
     assert figures["xp_coupling_ff"] == pytest.approx(0.12)
-    # two elements, 0.25 fF and 50 aF
+    # 0.25 fF to half A and 50 aF to half B
     assert figures["xp_bot_ff"] == pytest.approx(0.3)
 
 
@@ -62,11 +63,29 @@ def test_xp_to_vref_stays_out():
 
 
 def test_xp_to_bot_has_its_own_figure():
-    text = CASE.read_text().replace("C16 bot xp 0.25f", "C16 bot xp 2.25f")
+    text = CASE.read_text().replace("C16 bot_a xp 0.25f", "C16 bot_a xp 2.25f")
     figures = x_coupling.measure(text)
     assert figures["xp_bot_ff"] == pytest.approx(2.3)
     assert figures["xp_coupling_ff"] == pytest.approx(0.12)
     assert figures["x_coupling_ff"] == pytest.approx(0.18)
+
+
+def test_halves_count_together():
+    # a unit and a coupling moved from half A to half B change no figure
+    text = CASE.read_text().replace("X4 x bot_a", "X4 x bot_b").replace("C16 bot_a xp", "C16 bot_b xp")
+    text = text.replace("C0 x bot_a 60f", "C0 x bot_b 60f")
+    figures = x_coupling.measure(text)
+    assert figures["cin_units"] == 10
+    assert figures["x_bot_ff"] == pytest.approx(99.0)
+    assert figures["xp_bot_ff"] == pytest.approx(0.3)
+    assert figures["x_coupling_ff"] == pytest.approx(0.18)
+
+
+def test_half_without_units_still_counts():
+    text = CASE.read_text().replace("xp botn_b sky130", "xp botn_a sky130")
+    figures = x_coupling.measure(text)
+    assert figures["cin_n_units"] == 10
+    assert figures["xp_botn_ff"] == pytest.approx(80.0)
 
 
 def test_doubled_coupling_is_seen():
@@ -75,8 +94,9 @@ def test_doubled_coupling_is_seen():
 
 
 def test_swapped_array_changes_the_answer():
-    # Cin and Cf swapped: one unit to bot and ten to y
-    text = CASE.read_text().replace("X10 x y", "X10 x BOT").replace("x bot sky130", "x y sky130").replace("X10 x BOT", "X10 x bot")
+    # Cin and Cf swapped: one unit to bot_a and ten to y
+    text = CASE.read_text().replace("X10 x y", "X10 x BOT").replace("x bot_a sky130", "x y sky130")
+    text = text.replace("x bot_b sky130", "x y sky130").replace("X10 x BOT", "X10 x bot_a")
     figures = x_coupling.measure(text)
     assert figures["cin_units"] == 1
     assert figures["cf_units"] == 10
@@ -107,7 +127,7 @@ def test_missing_array_fails():
 
 
 def test_missing_cf_p_fails():
-    text = CASE.read_text().replace("X21 xp vref", "X21 xp botn")
+    text = CASE.read_text().replace("X21 xp vref", "X21 xp botn_a")
     with pytest.raises(NetlistError, match="cf_p"):
         x_coupling.measure(text)
 
@@ -119,13 +139,13 @@ def test_garbled_xp_capacitance_fails():
 
 
 def test_garbled_xp_bot_fails():
-    text = CASE.read_text().replace("+ bot 50a", "+ bot fifty")
+    text = CASE.read_text().replace("+ bot_b 50a", "+ bot_b fifty")
     with pytest.raises(NetlistError):
         x_coupling.measure(text)
 
 
 def test_short_xp_bot_line_fails():
-    text = CASE.read_text().replace("+ bot 50a", "+ bot")
+    text = CASE.read_text().replace("+ bot_b 50a", "+ bot_b")
     with pytest.raises(NetlistError, match="too short"):
         x_coupling.measure(text)
 

@@ -15,9 +15,9 @@ rclk clk_s clk 200
 xbias reference 0 vbp bias
 evbp vbp_ota vbp vbp_shift 0 1
 xota analog 0 xp x oa vbp_ota ota
-xsw wells 0 inp inn vref vref x xp bot botn y oa out p1 p1b p1e p1eb p2 p2b swnet
-xcap x xp bot botn y vref 0 caparray
-xclk clocks 0 clk p1 p1b p1e p1eb p2 p2b clkgen
+xsw wells 0 inp inn vref vref x xp bot_a bot_b botn_a botn_b y oa out p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b swnet
+xcap x xp bot_a bot_b botn_a botn_b y vref 0 caparray
+xclk clocks 0 clk 0 p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b clkgen
 cw_vbp vbp 0 20f
 cw_p1 p1 0 15f
 cw_p1b p1b 0 15f
@@ -25,6 +25,12 @@ cw_p1e p1e 0 15f
 cw_p1eb p1eb 0 15f
 cw_p2 p2 0 15f
 cw_p2b p2b 0 15f
+cw_p1g p1g 0 15f
+cw_p1gb p1gb 0 15f
+cw_p2g p2g 0 15f
+cw_p2gb p2gb 0 15f
+cw_g5 g5 0 15f
+cw_g5b g5b 0 15f
 radc adc_s adc 200
 radcb adcb_s adcb 200
 xadcn out adc sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

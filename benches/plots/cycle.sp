@@ -17,7 +17,7 @@ rinn inn_s inn 100
 vclk clk_s 0 pulse(0 {vdd} 1u 1n 1n 999n 2u)
 rclk clk_s clk 200
 
-xdut vdd 0 inp inn vref vref clk out oa oa mobsca_open
+xdut vdd 0 inp inn vref vref clk 0 out oa oa mobsca_open
 
 * ADC sampling switch and its 1 pF, closed on the rise of clk and open 5 ns before clk falls
 vadc adc_s 0 pulse(0 {vdd} 1u 1n 1n 994n 2u)

@@ -17,7 +17,7 @@ rclk clk_s clk 200
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref clk out oo oa mobsca_open
+xdut vdd 0 inp inn vref vref clk 0 out oo oa mobsca_open
 
 * ADC switch open in phase 1, its 1 pF still hangs on out
 xadcn out 0 sample 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

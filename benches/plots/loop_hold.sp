@@ -17,7 +17,7 @@ rclk clk_s clk 200
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref clk out oo oa mobsca_open
+xdut vdd 0 inp inn vref vref clk 0 out oo oa mobsca_open
 
 * Bench-only DC path for x, which floats in phase 2. It sets oa to vref + 10 vin and is open across
 * the band. It reaches x inside the core by its hierarchical name.

@@ -21,7 +21,7 @@ vclk1 clk1_s 0 0
 rclk1 clk1_s clk1 200
 vq oo1 oa1 0
 vqp vref1 vrefp1 0
-xaz vdd 0 inp1 inn1 vref1 vrefp1 clk1 out1 oo1 oa1 mobsca_open
+xaz vdd 0 inp1 inn1 vref1 vrefp1 clk1 0 out1 oo1 oa1 mobsca_open
 xadcn1 out1 0 sample1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadcp1 out1 vdd sample1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadcc1 sample1 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -48,7 +48,7 @@ rinn2 inn2_s inn2 100
 vclk2 clk2_s 0 {vdd}
 rclk2 clk2_s clk2 200
 voo2 oo2 oa2 0
-xhold vdd 0 inp2 inn2 vref2 vref2 clk2 out2 oo2 oa2 mobsca_open
+xhold vdd 0 inp2 inn2 vref2 vref2 clk2 0 out2 oo2 oa2 mobsca_open
 xadcn2 out2 vdd sample2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadcp2 out2 0 sample2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadcc2 sample2 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

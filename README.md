@@ -3,7 +3,8 @@
 mobsca is a gain-of-ten switched-capacitor sense amplifier for the load-current monitor of a
 power-management chip, in SKY130 transistors. It lifts the 0 to 100 mV drop of a ground-referenced
 sense resistor to 0.35 V to 1.35 V (a 1 V span above a 0.35 V reference) at 500 kS/s, with the OTA
-offset removed by autozero. It runs from 1.62 V to 1.98 V between -40 C and 125 C.
+offset removed by autozero. With the gain5 pin high it has a gain of five instead, for 0 to 200 mV
+on the same span. It runs from 1.62 V to 1.98 V between -40 C and 125 C.
 
 In the autozero phase (clk low) the OTA is closed in unity gain onto x, the bottom plate of Cin
 samples inp and the bottom plate of Cf (y) sits at vref. In the hold phase (clk high) the bottom
@@ -16,21 +17,29 @@ S_p, a copy of the S_az T behind a small poly resistor, holds xp at vref in the 
 A ripple that inp and inn share, such as ground bounce at the sense resistor, then reaches x and
 xp alike and cancels at the output.
 
+Cin and Cin_n are each built as two halves of 20 units, A and B, with their own bottom plates and
+switches. In the gain of ten half B switches with half A. With gain5 high, clkgen gates half B's
+phases off (p1g and p2g stay low) and a pull-down holds bot_b and botn_b at vss in both phases, so
+half B keeps a constant charge. C_x, C_xp and the loops stay as they are, and the gain is 20/4.
+gain5 is buffered and gated in combinational logic with no latch, so the amplifier is always in
+the setting that the pin asks for.
+
 ```
-         S1 (p1)
- inp ──────o/o──┐             Cin (40 units)
-                ├── bot ──────┤├──────┐
+         S1 (p1, p1g)
+ inp ──────o/o──┐             Cin, halves A and B (20 + 20 units)
+                ├── bot_a, bot_b ─┤├──┐
  inn ──────o/o──┘                     │
-         S2 (p2)                      x ──────────── vm (-) ┐
+         S2 (p2, p2g)                 x ──────────── vm (-) ┐
                               Cf      │                     OTA ── oa ──┬── o/o (S5, p2) ── out
                  y ───────────┤├──────┘              ┌─ vp (+) ┘         │
  vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ──────────┼──────────────────┤
                          x ── o/o (S_az, p1e) ───────┼──────────────────┘
                                                      xp
- inn ── S1 copy ── botn ── Cin_n (40 units) ─────────┤
+ inn ── S1 copy ── botn_a, botn_b ── Cin_n (20 + 20) ┤
  vref ──────────────────── Cf_p (4 units) ───────────┤
  vref ── xrp ── o/o (S_p, p1e) ──────────────────────┘
- clk ── clkgen ── p1, p1e, p2 and complements     bias ── vbp ── OTA
+ bot_b, botn_b ── o/o (S6, g5) ── vss
+ clk, gain5 ── clkgen ── p1, p1e, p2, p1g, p2g, g5 and complements     bias ── vbp ── OTA
 ```
 
 ## Results
@@ -126,7 +135,8 @@ doc/ramp.png. tests/test_model.py checks the model with known answers.
 | inn | input | Kelvin line to the grounded end of the sense resistor |
 | vref | input | 0.35 V reference |
 | clk | input | 500 kHz, 50 % duty, high is the hold phase |
-| out | output | vref + 10 (inp - inn), valid while clk is high |
+| gain5 | input | gain select, static: low for the gain of ten, high for the gain of five |
+| out | output | vref + 10 (inp - inn), or vref + 5 (inp - inn) with gain5 high, valid while clk is high |
 
 out is driven only while clk is high. The ADC's sampling switch must open before clk falls,
 because S5 opens a few nanoseconds after the fall and leaves its charge on whatever is still
@@ -138,11 +148,11 @@ connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV to
 | Block | File | Content |
 |---|---|---|
 | ota | cells/ota.spice | LVT PMOS pair with a low-density LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
-| swnet | cells/swnet.spice | transmission gates S1 to S4, S5 as a T with its middle held at vref in the autozero phase, the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase, and on xp an always-on copy of S1 and S_p, a copy of the S_az T behind the poly resistor xrp |
-| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF: Cin = 40 and Cf = 4 on x, Cin_n = 40 and Cf_p = 4 on xp |
+| swnet | cells/swnet.spice | transmission gates S1 to S4 (S1 and S2 one per half of Cin, half B's on the gated phases), S5 as a T with its middle held at vref in the autozero phase, the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase, the pull-downs S6 of half B, and on xp a copy of S1 for each half (half B's on in the gain of ten only) and S_p, a copy of the S_az T behind the poly resistor xrp |
+| caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF: Cin = 20 + 20 (halves A and B) and Cf = 4 on x, Cin_n = 20 + 20 and Cf_p = 4 on xp |
 | core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo), the switch side (oa) and S_p's reference side (vrefp) as separate ports |
 | bias | cells/bias.spice | beta-multiplier reference of one diode unit with a poly resistor, and a start-up that turns itself off |
-| clkgen | cells/clkgen.spice | cross-coupled NOR non-overlap generator with delay chains and drivers |
+| clkgen | cells/clkgen.spice | cross-coupled NOR non-overlap generator with delay chains and drivers, the gain5 buffer, and half B's phases gated by NAND gates |
 | mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen with estimated loads on the wires between them: mobsca_open with oo, oa and vrefp apart for the loop and noise benches, and mobsca with them joined |
 
 Devices were sized from gm/ID and inverter delay tables that tables/ builds with ngspice sweeps of
@@ -178,11 +188,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
 shortest benches at the crossings outside the sign-off corners (doc/crossings.rst).
-`make ripple-paths` runs the supply-ripple path bench on the schematic (doc/ripple.rst). `make plots`
+`make ripple-paths` runs the supply-ripple path bench on the schematic (doc/ripple.rst), and
+`make mode-window` the sweep of a gain5 change across the autozero phase (datasheet, Gain of five). `make plots`
 (after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
 datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
 that prints "name = number" lines, except x_coupling, a short script that reads the extracted
-core, and model, the model's bench. Five planted faults check that the checks catch a slip, each
+core, and model, the model's bench. Six planted faults check that the checks catch a slip, each
 a patch in tests/cases/:
 
 | Fault | Slip | Must fail |
@@ -192,6 +203,7 @@ a patch in tests/cases/:
 | cf_p_three_units | one Cf_p unit drawn and netlisted as a dummy | cm_step |
 | model_autozero_at_output | the model reads the autozero phase's noise at the OTA output | model_noise |
 | model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 16 % to 20 % low |
+| gain_select_inverted | the gain5 buffer's second stage driven from gain5 itself, so that gain5 low gives the gain of five | gain_error_typ |
 
 The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
 note (the balanced input's charge equations and the supply's ripple path by path),
