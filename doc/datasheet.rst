@@ -32,20 +32,21 @@ bounce at the sense resistor, does not reach the output (Converter ripple, below
 
 ::
 
-           S1 (p1)
-   inp ──────o/o──┐             Cin (40 units)
-                  ├── bot ──────┤├──────┐
+           S1 (p1, p1g)
+   inp ──────o/o──┐             Cin, halves A and B (20 + 20 units)
+                  ├── bot_a, bot_b ─┤├──┐
    inn ──────o/o──┘                     │
-           S2 (p2)                      x ──────────── vm (-) ┐
+           S2 (p2, p2g)                 x ──────────── vm (-) ┐
                                 Cf      │                     OTA ── oa ──┬── o/o (S5, p2) ── out
                    y ───────────┤├──────┘              ┌─ vp (+) ┘         │
    vref ── o/o (S3, p1) ── y ── o/o (S4, p2) ──────────┼──────────────────┤
                            x ── o/o (S_az, p1e) ───────┼──────────────────┘
                                                        xp
-   inn ── S1 copy ── botn ── Cin_n (40 units) ─────────┤
+   inn ── S1 copy ── botn_a, botn_b ── Cin_n (20 + 20) ┤
    vref ──────────────────── Cf_p (4 units) ───────────┤
    vref ── xrp ── o/o (S_p, p1e) ──────────────────────┘
-   clk ── clkgen ── p1, p1e, p2 and complements     bias ── vbp ── OTA
+   bot_b, botn_b ── o/o (S6, g5) ── vss
+   clk, gain5 ── clkgen ── p1, p1e, p2, p1g, p2g, g5 and complements     bias ── vbp ── OTA
 
 .. image:: core_layout.png
    :alt: the drawn core: capacitor array, switch network and OTA
@@ -85,9 +86,13 @@ Pins and interface
    * - clk
      - input
      - 500 kHz, 50 % duty, high is the hold phase
+   * - gain5
+     - input
+     - gain select, static: low for the gain of ten, high for the gain of five (Gain of five,
+       below)
    * - out
      - output
-     - vref + 10 (inp - inn), valid while clk is high
+     - vref + 10 (inp - inn), or vref + 5 (inp - inn) with gain5 high, valid while clk is high
 
 The ADC's sampling switch must open before clk falls. S5 opens a few nanoseconds after the fall
 and leaves its charge on whatever is still connected, so out is not valid while clk is low. An

@@ -167,7 +167,9 @@ layout/kit.py places them and draws contact stacks, wires and labels. Each block
 script (caparray.py, swnet.py, ota.py), and core.py places the three and wires them. The array is
 a cross-coupled quad inside a ring of dummy units tied to vss: the x network fills two opposite
 quadrants and the xp network the other two, with a dummy row and column between them, so every
-group's centroid is at the centre while no xp plate faces a bot or y plate. The input pair and the
+group's centroid is at the centre while no xp plate faces a bot or y plate. Within each quadrant
+three columns belong to half A and three to half B, ten units each, and both quadrants of a network
+use the same columns, so each half's centroid is at the centre too. The input pair and the
 mirror are drawn ABBA with dummy fingers. x and xp each run alone on metal 4, over a vss shield,
 from the array through the switch network to the OTA's inputs.
 
