@@ -48,10 +48,11 @@ ripple-paths:
 	signoff sim signoff/paths/paths.toml supply_paths --corner $(RIPPLE_CORNERS) -j 5 --out build/ripple_paths
 
 # the window before the rise of clk in which a change of gain5 spoils that cycle's sample, by
-# hand on the extracted core at every corner; the deck is written by benches/mode/window.py
+# hand on the extracted core at every corner; the deck is written by benches/mode/window.py. Each
+# corner's deck holds 16 copies of the amplifier and takes about 6.5 GB, so three run at once.
 mode-window: layout
 	$(PYTHON) benches/mode/window.py
-	signoff sim signoff/mode/mode.toml mode_window --corner $(RIPPLE_CORNERS) -j 5 --out build/mode_window
+	signoff sim signoff/mode/mode.toml mode_window --corner $(RIPPLE_CORNERS) -j 3 --out build/mode_window
 
 # the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
 # Each signoff sim empties its bench's folder, so a bench's corners go in one call.

@@ -4,8 +4,9 @@ mobsca datasheet
 mobsca is a gain-of-ten switched-capacitor sense amplifier for the load-current monitor of a
 power-management chip, in SKY130 transistors. It lifts the 0 mV to 100 mV drop of a
 ground-referenced sense resistor to 0.35 V to 1.35 V at 500 kS/s, and removes the OTA's offset by
-autozero in every cycle. It runs from 1.62 V to 1.98 V between -40 C and 125 C and draws under
-1 mW.
+autozero in every cycle. With the gain5 pin high it has a gain of five instead, for 0 mV to
+200 mV on the same span (Gain of five, below). It runs from 1.62 V to 1.98 V between -40 C and
+125 C and draws under 1 mW.
 
 Every figure below names its source. "Schematic" and "extracted" figures are transistor
 simulations in ngspice, the first with the core's schematic and the second with its extracted
@@ -76,7 +77,7 @@ Pins and interface
      - 1.62 V to 1.98 V
    * - inp
      - input
-     - sense resistor, high end, 0 mV to 100 mV
+     - sense resistor, high end, 0 mV to 100 mV, or 0 mV to 200 mV with gain5 high
    * - inn
      - input
      - Kelvin line to the grounded end of the sense resistor
@@ -257,6 +258,74 @@ Gain error and deviation from the best-fit line over a slow 0 mV to 100 mV ramp 
 without noise, from the model at each corner (``make records``). The transistor figures are the
 five-level rows of the results table (inl, on the extracted core).
 
+Gain of five
+------------
+
+With gain5 high the amplifier has a gain of five, for 0 mV to 200 mV on the same 1 V span. Cin
+and Cin_n are each two common-centroid halves of 20 units, A and B, with their own bottom plates.
+clkgen buffers gain5 and gates half B's phases with NAND gates, so with gain5 high p1g and p2g stay
+low and half B's switches S1 and S2, and the copy of S1 on botn_b, stay open. The pull-downs S6
+then hold bot_b and botn_b at vss in both phases, so half B keeps a constant charge and adds only
+its capacitance to x and xp. C_x, C_xp, the feedback factor and both loops are the same in both
+settings, and the gain is Cin_A/Cf = 20/4. The select has no stored state: the amplifier is in the
+setting that the pin asks for, one clock cycle after it asks.
+
+.. include:: gain_five_table.rst
+
+The table gives each gain-of-five row of the extracted run beside the gain of ten's own row at the
+same corner. In the three clock rows the gain-of-ten column gives the ungated lines p1 and p2, and
+the last column the gated lines p1g and p2g, which switch only with gain5 low and are measured
+there. The gain of five uses the gain bench's sources and ADC load with gain5 high (bench
+gain_five: 0, 50, 150 and 200 mV, then a step from 200 mV to 100 mV read one cycle later), and
+its noise bench has the DC path scaled to the gain, with oa checked against vref + 5 vin. The
+output noise is nearly the same in both settings, because the same charges on x and xp and the
+same hold loop make it, so the input-referred noise at 125 C is 106 uV in the gain of ten and
+205 uV in the gain of five (ff_cold, the worst corner of both). The gated clock lines hold the
+non-overlap gaps (2.52 ns to 7.51 ns) and p1e's lead (1.51 ns at least) at every corner, like the
+ungated ones.
+
+**Changing the gain.** gain5 may change at any time but in the last 150 ns before a rise of clk.
+A change in the hold phase (clk high) leaves the sample in progress in the old setting: the mode
+bench toggles gain5 in mid hold phase both ways and reads out at the end of that phase within
+0.036 % of a copy that keeps its setting (row mode_in_progress, at most 0.05 %, at ff_cold). The
+sample whose autozero phase starts after the change is in the new setting within 0.044 % of its
+settled value (row mode_first_sample, at most 0.1 %, at ff_cold). A change late in the autozero
+phase spoils that cycle's sample, because half B's bottom plates and x must settle in the
+autozero loop before p1e falls. ``make mode-window`` changes gain5 at 0 ns to 200 ns before the
+rise of clk, up on one copy and down on another, on the extracted core, and gives the window as the
+least offset at which, and at every larger offset, both directions read within 0.1 % of the
+settled sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - window before the rise of clk (ns)
+     - 80
+     - 120
+     - 60
+     - 80
+     - 60
+
+A change at the rise of clk itself gives a sample 25 % to 78 % of the span off, and a change 80 ns
+before it at ss_hot 0.30 % off. The offsets step by 20 ns up to 80 ns and then by 40 ns and 80 ns,
+so each window is the first step that reads clean, not an interpolated edge. The rule's 150 ns
+lies above the worst corner's 120 ns (ss_hot), between two offsets, 120 ns and 200 ns, that read
+clean at every corner. The corners ran in two calls of the same bench, tt and ss_cold after the
+other three, because five decks of 16 copies at once did not fit in 24 GB.
+
+The sample in progress moves about ten times more on the extracted core than on the schematic
+(at most 0.003 % on the schematic, 0.025 % to 0.036 % extracted). Part of it is the gain lines' coupling to the
+two inputs, which the drawn core does not balance: g5 couples 0.056 fF to x and 0.044 fF to xp,
+and g5b 0.045 fF to xp and none that the extraction lists to x (extracted netlist of the same run). A step of
+g5 and g5b in the hold phase therefore puts about 0.1 fC more on x than on xp, 0.13 mV at the
+output through Cf's 800 fF, against the 0.30 mV measured at tt.
+
 Long records
 ------------
 
@@ -309,7 +378,8 @@ bench runs three decks on the netlists that signoff gives (``$SIGNOFF_HEADER`` a
    at its own bias, whose drain-current noise at 1 kHz and 100 MHz gives gamma and the flicker
    coefficient;
 #. the hold-phase copy at five output levels for A0 against the output, and its closed-loop
-   response for the time constant.
+   response for the time constant, in two decks that run beside the first two, since they need
+   nothing from them.
 
 From these the bench builds the model's parameters (written to params.json in its run folder),
 checks that Cin/Cf gives the gain of ten, and prints the model's noise beside the transistor
@@ -345,3 +415,5 @@ How the figures were made
      - ``make records``
    * - supply-ripple paths, schematic (design notes)
      - ``make ripple-paths``
+   * - the window of a change of gain5, extracted
+     - ``make mode-window``

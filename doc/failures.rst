@@ -447,7 +447,8 @@ Planted model fault no longer caught
 With the 40:4 array the second stage and Rz carry a smaller share of the autozero-phase noise, so
 the model without them reads only 15.8 % to 19.8 % low on the extracted core and 12 % to 17 % on
 the schematic, inside model_noise's 20 % (it read 17 % to 25 % low on the 30:3 array with the
-balanced input). The fault stays as a listed miss. A second
+balanced input). With Cin in halves it reads 15.9 % to 19.8 % low on the extracted core (fault
+run of ``signoff run signoff/mobsca.toml``). The fault stays as a listed miss. A second
 model fault, which reads the autozero phase's noise at the OTA output as if it were the hold
 phase and so misses the C_x/Cf that the frozen charge carries, reads 67 % to 74 % low on the
 extracted core and is caught.

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,9 +42,13 @@ class BenchError(RuntimeError):
 SPICEINIT = ["set ngbehavior=hsa", "set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
 
 
+def prepare(work):
+    """ngspice's settings for every deck of the bench, written once before any deck runs."""
+    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+
 def run(work, name, deck):
     """Run one deck in the bench's folder and return what it printed as name = number."""
-    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     path = work / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -347,36 +352,51 @@ def width(devices):
 
 # deck C: open-loop gain against output level and the hold loop's time constant
 
-def loop_figures(work, header, netlist, gain):
+def loop_figures(work, header, netlist, gain, pool):
+    """Start the hold copy's two decks on the pool: A0 at the three lower output levels, and A0 at
+    the two upper levels with the closed loop. Each operating point is solved afresh after its
+    alter, so two decks give what one deck running them all in turn gave. Returns the call that
+    collects the figures."""
     lines, _ = circuit(header, netlist, gain)
     # xp floats in the hold copy and moves with x, so a gain read against it is mostly the OTA's
     # common-mode gain. A bench-only 1 F holds xp at AC, as vref held vp before the core had xp.
     lines.append("cbigp xhold.xcore.xp 0 1")
-    control = [".control", "set num_threads=1"]
+    decks = {"loop_low": [], "loop_high": []}
     for index, level in enumerate(A0_LEVELS):
         # the hold copy's output sits at x plus the DC path's source, which is open at AC
-        control += [f"alter vdc2 dc = {level - 0.35:.6g}", "op",
-                    f"let level_{index} = v(oa2)", f"print level_{index}",
-                    "ac lin 1 10 10",
-                    f"let a0_{index} = abs(v(oa2) / (v(xhold.xcore.xp) - v(xhold.xcore.x)))",
-                    f"print a0_{index}"]
-    control += ["alter vdc2 dc = 0.5", "alter vinp1 ac = 0", "alter vinp2 ac = 0", "alter vinn2 ac = 1",
-                "ac dec 50 1e3 1e9",
-                "let closed = abs(v(oa2)) / abs(v(oa2)[0])",
-                "meas ac f_3db when closed = 0.70710678 fall = 1",
-                "let dc_gain = abs(v(oa2)[0])",
-                "print dc_gain f_3db", ".endc"]
-    deck = ["mobsca model: open-loop gain and the hold loop", *lines, *control, ".end"]
-    printed = run(work, "loop", "\n".join(deck) + "\n")
-    indices = range(len(A0_LEVELS))
-    for name in [f"level_{index}" for index in indices] + [f"a0_{index}" for index in indices] + ["dc_gain", "f_3db"]:
-        if name not in printed:
-            raise BenchError(f"the hold loop gave no {name}")
-    if abs(printed["dc_gain"] / gain - 1) > 0.1:
-        raise BenchError(f"the hold loop's gain from inn is {printed['dc_gain']:.4g}, not the setting's {gain:g}")
-    levels = [printed[f"level_{index}"] for index in indices]
-    gains = [printed[f"a0_{index}"] for index in indices]
-    return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
+        decks["loop_low" if index < 3 else "loop_high"] += [
+            f"alter vdc2 dc = {level - 0.35:.6g}", "op",
+            f"let level_{index} = v(oa2)", f"print level_{index}",
+            "ac lin 1 10 10",
+            f"let a0_{index} = abs(v(oa2) / (v(xhold.xcore.xp) - v(xhold.xcore.x)))",
+            f"print a0_{index}"]
+    decks["loop_high"] += ["alter vdc2 dc = 0.5", "alter vinp1 ac = 0", "alter vinp2 ac = 0", "alter vinn2 ac = 1",
+                           "ac dec 50 1e3 1e9",
+                           "let closed = abs(v(oa2)) / abs(v(oa2)[0])",
+                           "meas ac f_3db when closed = 0.70710678 fall = 1",
+                           "let dc_gain = abs(v(oa2)[0])",
+                           "print dc_gain f_3db"]
+    futures = []
+    for name, commands in decks.items():
+        deck = ["mobsca model: open-loop gain and the hold loop", *lines,
+                ".control", "set num_threads=1", *commands, ".endc", ".end"]
+        futures.append(pool.submit(run, work, name, "\n".join(deck) + "\n"))
+
+    def collect():
+        printed = {}
+        for future in futures:
+            printed.update(future.result())
+        indices = range(len(A0_LEVELS))
+        for name in [f"level_{index}" for index in indices] + [f"a0_{index}" for index in indices] + ["dc_gain", "f_3db"]:
+            if name not in printed:
+                raise BenchError(f"the hold loop gave no {name}")
+        if abs(printed["dc_gain"] / gain - 1) > 0.1:
+            raise BenchError(f"the hold loop's gain from inn is {printed['dc_gain']:.4g}, not the setting's {gain:g}")
+        levels = [printed[f"level_{index}"] for index in indices]
+        gains = [printed[f"a0_{index}"] for index in indices]
+        return levels, gains, 1 / (2 * math.pi * printed["f_3db"])
+
+    return collect
 
 
 # parameters from the runs
@@ -539,11 +559,16 @@ def main():
         text = netlist.read_text()
         roles = find_roles(text)
         devices = flatten(text)[0]
-        printed, values = operating_point(work, header, netlist, roles, devices, gain)
-        if abs(values["vdd"] - vdd) > 1e-3:
-            raise BenchError(f"the deck ran at {values['vdd']} V, not the corner's {vdd} V")
-        noise = replicas(work, header, roles, values)
-        loop = loop_figures(work, header, netlist, gain)
+        prepare(work)
+        # the hold copy's two decks run beside the operating point and the replicas, which need
+        # nothing from them
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            loop_collect = loop_figures(work, header, netlist, gain, pool)
+            printed, values = operating_point(work, header, netlist, roles, devices, gain)
+            if abs(values["vdd"] - vdd) > 1e-3:
+                raise BenchError(f"the deck ran at {values['vdd']} V, not the corner's {vdd} V")
+            noise = replicas(work, header, roles, values)
+            loop = loop_collect()
         c_x, c_xp = (printed[name] * 1e-12 for name in ("c_x_pf", "c_xp_pf"))
         data = gather(roles, devices, values, noise, loop, c_x, c_xp, temp, gain)
         params = Params.from_dict(data)

@@ -56,12 +56,12 @@ clock phase, because ngspice has no periodic noise analysis.
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
 | gain error, typical | within 0.5 % | -0.26 % | -0.29 % |
-| gain error, every corner | within 1 % | -0.38 % (ff_hot) | -0.40 % (ff_hot) |
+| gain error, every corner | within 1 % | -0.38 % (ff_hot) | -0.41 % (ff_hot) |
 | output noise at 125 C | at most 1200 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
-| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.06 mV (tt) | 0.05 mV (ss_cold) |
+| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.07 mV (tt) | 0.04 mV (ss_cold) |
 | phase margin, hold loop | at least 60 deg | 91.3 deg (ss_cold) | 90.9 deg (ss_cold) |
 | phase margin, autozero loop | at least 60 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
-| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.31 mV (ff_cold, -40 C) | -0.24 mV (ss_hot, -40 C) |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.30 mV (ff_cold, -40 C) | -0.30 mV (tt, -40 C) |
 | supply power | at most 1 mW | 0.86 mW (tt) | 0.86 mW (tt) |
 | bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 to 1.0001 | 0.99998 to 1.0001 |
 | model noise against transistors | within 20 % | 3.5 % (ss_cold) | -7.5 % (ff_hot) |
@@ -79,24 +79,24 @@ ripple:
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
 | ground ripple, 10 mV pp on both inputs, 0.56 to 3.06 MHz | at most 1 mV | 0.67 mV (ff_hot) | 0.63 mV (ff_hot) |
-| supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.85 mV (ff_hot) | 0.49 mV (ss_cold) |
-| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.077 mV (tt) | 0.024 mV (tt) |
+| supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.86 mV (ff_hot) | 0.49 mV (ss_cold) |
+| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.082 mV (tt) | 0.032 mV (tt) |
 | sampling instant, rise of clk to the fall of p1e | 2 ns to 15 ns | 3.0 ns to 7.1 ns | 3.0 ns to 7.1 ns |
 | output noise at 125 C, 10 % margin | at most 1080 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
 | phase margin, autozero loop, 3 deg margin | at least 63 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
 | supply power, 10 % margin | at most 0.9 mW | 0.86 mW (tt) | 0.86 mW (tt) |
-| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.008 % (ff_hot) | -0.029 % (ff_cold) |
-| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.012 % (ff_hot) | -0.043 % (ff_cold) |
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.008 % (ff_hot) | -0.031 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.013 % (ff_hot) | -0.047 % (ff_cold) |
 | integral nonlinearity, five levels | within 0.05 % of span | 0.005 % (ff_hot) | 0.010 % (ff_cold) |
-| end of hold phase against 1 us later | within 0.05 % | -0.027 % (ss_hot) | -0.043 % (ss_hot) |
-| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.093 fF |
-| coupling from xp to oa, oo, out and y | within 0.2 fF | needs the extraction | 0.017 fF |
-| coupling from xp to bot | within 2 fF | needs the extraction | 0.008 fF |
+| end of hold phase against 1 us later | within 0.05 % | -0.026 % (ss_hot) | -0.044 % (ss_hot) |
+| coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.108 fF |
+| coupling from xp to oa, oo, out and y | within 0.2 fF | needs the extraction | 0.008 fF |
+| coupling from xp to bot | within 2 fF | needs the extraction | 0.026 fF |
 | OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 57.4 dB (ff_hot, missed) | OTA schematic only |
 | OTA gain, typical | at least 80 dB | 67.8 dB (missed) | OTA schematic only |
-| non-overlap gaps | 2 ns to 10 ns | 2.61 ns to 7.52 ns | 2.61 ns to 7.52 ns |
+| non-overlap gaps | 2 ns to 10 ns | 2.62 ns to 7.50 ns | 2.62 ns to 7.50 ns |
 | lead of p1e over p1 | at least 1 ns | 1.40 ns (ff_cold) | 1.40 ns (ff_cold) |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.039 mV (ff_cold) | -0.020 mV (ff_hot) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.009 mV (ss_cold) | 0.015 mV (ss_hot) |
 
 Without the balanced input, 10 mV pp on both inputs at 0.75 MHz moved out by 71 mV and 50 mV pp
 on vdd at 2.3 MHz by 8.1 mV. The ripple table at every corner and frequency is in the datasheet,
@@ -104,6 +104,40 @@ and doc/ripple.rst gives the balanced input's charge equations, a check of them 
 and the supply's ripple path by path. Both inputs are sampled at the fall of p1e, 3.0 ns to
 7.1 ns after the rise of clk, so a converter clocked from the same source should place that
 instant at the middle of its on-time or off-time, where its triangular ripple equals its mean.
+
+The gain of five has its own project rows, run with gain5 high on the gain bench's sources, clock
+and ADC load and judged at every corner on the extracted core like the gain of ten. Each cell
+gives the worst corner; the datasheet gives every corner.
+
+| Row | Limit | Gain of ten, extracted core | Gain of five, extracted core |
+|---|---|---|---|
+| gain error, typical | within 0.5 % | -0.29 % | -0.30 % |
+| gain error, every corner | within 1 % | -0.41 % (ff_hot) | -0.40 % (ff_hot) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.010 % (ff_cold) | 0.009 % (ff_cold) |
+| output noise at 125 C | at most 1200 uV | 1064 uV (ff_cold) | 1025 uV (ff_cold) |
+| input-referred noise at 125 C | none | 106 uV (ff_cold) | 205 uV (ff_cold) |
+| ground ripple, 10 mV pp on both inputs | at most 1 mV | 0.63 mV (ff_hot) | 0.24 mV (ff_hot) |
+| phase margin, autozero loop | at least 63 deg | 64.2 deg (ff_cold) | 65.2 deg (ff_cold) |
+| phase margin, hold loop | at least 60 deg | 90.9 deg (ss_cold) | 92.5 deg (ff_cold) |
+| model noise against transistors | within 20 % | -7.5 % (ff_hot) | -6.7 % (ff_hot) |
+| non-overlap gaps, half B's gated lines | 2 ns to 10 ns | | 2.52 ns to 7.51 ns |
+| lead of p1e over p1g | at least 1 ns | | 1.51 ns (ff_cold) |
+| mode change in mid hold phase, sample in progress | within 0.05 % | | 0.036 % (ff_cold) |
+| mode change, first sample in the new setting | within 0.1 % | | 0.044 % (ff_cold) |
+
+The gain-of-five ripple copy reads 100 mV with 10 mV pp at 0.5625 MHz and 3.0625 MHz together.
+The output noise is nearly the same in both settings, because the same charges on x and xp and
+the same hold loop make it, so the gain of five doubles the input-referred noise. The gated clock
+lines run in the gain of ten, where half B switches.
+
+gain5 may change at any time but in the last 150 ns before a rise of clk. A change in the hold
+phase leaves the sample in progress in the old setting (row mode_in_progress), and the sample
+whose autozero phase starts after the change is in the new setting (row mode_first_sample). A
+change late in the autozero phase spoils that one sample, because half B's bottom plates and x
+must settle in the autozero loop before p1e falls. `make mode-window` changes gain5 at 0 ns to
+200 ns before the rise of clk on the extracted core, and the window in which the sample is more
+than 0.1 % off is 80 ns at tt, 120 ns at ss_hot, 60 ns at ff_cold, 80 ns at ss_cold and 60 ns at
+ff_hot.
 
 Every open item and its reason is listed in signoff/pending, which CI prints. There is no
 synthesised logic, because the clock generator is built from transistors, so the project has no
@@ -122,7 +156,8 @@ output level and the hold phase's settling. The `model` bench (model/bench.py) s
 blocks at each corner through signoff's netlists: the noise bench's deck with every device's
 operating point, one finger of each device group for gamma and flicker, and the hold loop for
 the gain and time constant. It then prints the model's noise beside the transistor estimate
-(row model_noise). `make records` runs the model's long records, SNR and SNDR against input
+(row model_noise, and model_noise_five with gain5 high, since the model takes the gain setting
+as a parameter). `make records` runs the model's long records, SNR and SNDR against input
 frequency over 4096 samples and a slow ramp, into doc/records_table.rst, doc/snr.png and
 doc/ramp.png. tests/test_model.py checks the model with known answers.
 
@@ -131,7 +166,7 @@ doc/ramp.png. tests/test_model.py checks the model with known answers.
 | Port | Direction | Use |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| inp | input | sense resistor, high end, 0 to 100 mV |
+| inp | input | sense resistor, high end, 0 to 100 mV, or 0 to 200 mV with gain5 high |
 | inn | input | Kelvin line to the grounded end of the sense resistor |
 | vref | input | 0.35 V reference |
 | clk | input | 500 kHz, 50 % duty, high is the hold phase |
@@ -204,7 +239,7 @@ a patch in tests/cases/:
 | cf_five_units | a Cin unit drawn and netlisted as a fifth Cf unit | gain_error_typ |
 | cf_p_three_units | one Cf_p unit drawn and netlisted as a dummy | cm_step |
 | model_autozero_at_output | the model reads the autozero phase's noise at the OTA output | model_noise |
-| model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 16 % to 20 % low |
+| model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 15.9 % to 19.8 % low |
 | gain_select_inverted | the gain5 buffer's second stage driven from gain5 itself, so that gain5 low gives the gain of five | gain_error_typ |
 
 The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
