@@ -267,8 +267,8 @@ clkgen buffers gain5 and gates half B's phases with NAND gates, so with gain5 hi
 low and half B's switches S1 and S2, and the copy of S1 on botn_b, stay open. The pull-downs S6
 then hold bot_b and botn_b at vss in both phases, so half B keeps a constant charge and adds only
 its capacitance to x and xp. C_x, C_xp, the feedback factor and both loops are the same in both
-settings, and the gain is Cin_A/Cf = 20/4. The select has no stored state: the amplifier is in the
-setting that the pin asks for, one clock cycle after it asks.
+settings, and the gain is Cin_A/Cf = 20/4. The select has no stored state, and the amplifier is in
+the setting that the pin asks for one clock cycle after it asks.
 
 .. include:: gain_five_table.rst
 
@@ -276,7 +276,7 @@ The table gives each gain-of-five row of the extracted run beside the gain of te
 same corner. In the three clock rows the gain-of-ten column gives the ungated lines p1 and p2, and
 the last column the gated lines p1g and p2g, which switch only with gain5 low and are measured
 there. The gain of five uses the gain bench's sources and ADC load with gain5 high (bench
-gain_five: 0, 50, 150 and 200 mV, then a step from 200 mV to 100 mV read one cycle later), and
+gain_five at 0, 50, 150 and 200 mV, then a step from 200 mV to 100 mV read one cycle later), and
 its noise bench has the DC path scaled to the gain, with oa checked against vref + 5 vin. The
 output noise is nearly the same in both settings, because the same charges on x and xp and the
 same hold loop make it, so the input-referred noise at 125 C is 106 uV in the gain of ten and
@@ -285,7 +285,7 @@ non-overlap gaps (2.52 ns to 7.51 ns) and p1e's lead (1.51 ns at least) at every
 ungated ones.
 
 **Changing the gain.** gain5 may change at any time but in the last 150 ns before a rise of clk.
-A change in the hold phase (clk high) leaves the sample in progress in the old setting: the mode
+A change in the hold phase (clk high) leaves the sample in progress in the old setting. The mode
 bench toggles gain5 in mid hold phase both ways and reads out at the end of that phase within
 0.036 % of a copy that keeps its setting (row mode_in_progress, at most 0.05 %, at ff_cold). The
 sample whose autozero phase starts after the change is in the new setting within 0.044 % of its
@@ -321,7 +321,7 @@ other three, because five decks of 16 copies at once did not fit in 24 GB.
 
 The sample in progress moves about ten times more on the extracted core than on the schematic
 (at most 0.003 % on the schematic, 0.025 % to 0.036 % extracted). Part of it is the gain lines' coupling to the
-two inputs, which the drawn core does not balance: g5 couples 0.056 fF to x and 0.044 fF to xp,
+two inputs, which the drawn core does not balance. g5 couples 0.056 fF to x and 0.044 fF to xp,
 and g5b 0.045 fF to xp and none that the extraction lists to x (extracted netlist of the same run). A step of
 g5 and g5b in the hold phase therefore puts about 0.1 fC more on x than on xp, 0.13 mV at the
 output through Cf's 800 fF, against the 0.30 mV measured at tt.

@@ -353,10 +353,8 @@ def width(devices):
 # deck C: open-loop gain against output level and the hold loop's time constant
 
 def loop_figures(work, header, netlist, gain, pool):
-    """Start the hold copy's two decks on the pool: A0 at the three lower output levels, and A0 at
-    the two upper levels with the closed loop. Each operating point is solved afresh after its
-    alter, so two decks give what one deck running them all in turn gave. Returns the call that
-    collects the figures."""
+    """Start the hold copy's two decks on the pool, A0 at the three lower output levels and A0 at
+    the two upper ones with the closed loop, and return the call that collects their figures."""
     lines, _ = circuit(header, netlist, gain)
     # xp floats in the hold copy and moves with x, so a gain read against it is mostly the OTA's
     # common-mode gain. A bench-only 1 F holds xp at AC, as vref held vp before the core had xp.

@@ -107,7 +107,7 @@ instant at the middle of its on-time or off-time, where its triangular ripple eq
 
 The gain of five has its own project rows, run with gain5 high on the gain bench's sources, clock
 and ADC load and judged at every corner on the extracted core like the gain of ten. Each cell
-gives the worst corner; the datasheet gives every corner.
+gives the worst corner, and the datasheet gives every corner.
 
 | Row | Limit | Gain of ten, extracted core | Gain of five, extracted core |
 |---|---|---|---|
