@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout crossings ripple-paths mode-window plots records datasheet pytest signoff test clean
+.PHONY: all setup demo sim tables layout layout-core layout-bias layout-clkgen floorplan crossings ripple-paths mode-window plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -15,9 +15,21 @@ include tables/tables.mk
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the drawn core, from the gdstk scripts (Magic draws the kit devices once into build/layout)
-layout:
+# the drawn cells, from the gdstk scripts (Magic draws the kit devices once into build/layout)
+layout: layout-core layout-bias layout-clkgen
+
+layout-core:
 	$(PYTHON) layout/core.py build/gds/core.gds
+
+layout-bias:
+	$(PYTHON) layout/bias.py build/gds/bias.gds
+
+layout-clkgen:
+	$(PYTHON) layout/clkgen.py build/gds/clkgen.gds
+
+# the floor plan of the three drawn cells and the top-level wires' lengths, by hand
+floorplan: layout
+	$(PYTHON) layout/floorplan.py
 
 # the amplifier's transient at tt, with its printed figures
 demo: setup layout
@@ -81,7 +93,7 @@ records: setup layout
 # ends in SIGNOFF FAIL, because x_coupling needs the extracted core, so only its figures are used.
 datasheet: setup layout
 	@test -f build/signoff/mobsca/spec/values.csv || { echo "datasheet: run make signoff first"; exit 1; }
-	-signoff run signoff/mobsca.toml --only spec -D core_layout= --out build/datasheet/schematic
+	-signoff run signoff/mobsca.toml --only spec -D core_layout= -D bias_layout= -D clkgen_layout= --out build/datasheet/schematic
 	signoff sim signoff/mobsca.toml model --corner tt,ss_hot,ff_cold,ff_hot --at temp=125 --out build/datasheet/model_125
 	$(PYTHON) doc/datasheet_tables.py
 

@@ -43,6 +43,8 @@ print ibias_ua
 print vbp
 print isupply_ua
 print istartup_ua
+let startup_pct = 100 * istartup_ua / ibias_ua
+print startup_pct
 
 * resistor noise
 * Some poly resistor models in ngspice make no noise, so the run fails if the reference resistor is silent here.

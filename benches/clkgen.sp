@@ -35,19 +35,19 @@ rbotnb botn_b 0 1g
 ry y 0 1g
 rout out 0 1g
 
-* estimated clock wires from the generator to the switches
-cp1 p1 0 20f
-cp1b p1b 0 20f
-cp1e p1e 0 20f
-cp1eb p1eb 0 20f
-cp2 p2 0 20f
-cp2b p2b 0 20f
-cp1g p1g 0 20f
-cp1gb p1gb 0 20f
-cp2g p2g 0 20f
-cp2gb p2gb 0 20f
-cg5 g5 0 20f
-cg5b g5b 0 20f
+* clock wires from the generator to the switches, as cells/mobsca.spice estimates them from the floor plan
+cp1 p1 0 8f
+cp1b p1b 0 8f
+cp1e p1e 0 9f
+cp1eb p1eb 0 9f
+cp2 p2 0 8f
+cp2b p2b 0 8f
+cp1g p1g 0 8f
+cp1gb p1gb 0 8f
+cp2g p2g 0 8f
+cp2gb p2gb 0 8f
+cg5 g5 0 8f
+cg5b g5b 0 8f
 
 .control
 set num_threads=1
@@ -119,16 +119,17 @@ echo "gated_off_error_mv = $&gated_off_error_mv"
 alter vgain5 dc = 0
 
 * clocked run, the first cycle skipped
+* The generator has no state beyond one cycle, so the second cycle stands for every later one.
 save v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p1g) v(p1gb) v(p2g) v(p2gb) i(vdd)
-tran 1n 8.2u 0 100p
+tran 1n 4.6u 0 100p
 
 let v10 = 0.1 * v(vdd)[0]
 let v50 = 0.5 * v(vdd)[0]
 let v90 = 0.9 * v(vdd)[0]
 
-* supply current over three whole cycles
+* supply current over one whole cycle
 let iavg = 1
-meas tran iavg avg i(vdd) from=2u to=8u
+meas tran iavg avg i(vdd) from=2u to=4u
 if iavg < 0
   let iavg_ua = -1e6 * iavg
   echo "iavg_ua = $&iavg_ua"
@@ -137,7 +138,7 @@ else
 end
 
 let broken = 0
-foreach start 2e-6 4e-6 6e-6
+foreach start 2e-6
 
   * Every edge time is preset to -1 in each cycle, because a failed meas keeps its old value.
   foreach name clk_r50 p1e_f10 p1e_f50 p1e_f90 p1_f10 p1_f50 p1_f90 p1b_r10 p1b_r50 p1b_r90 p1eb_r10 p1eb_r50 p1eb_r90 p2_r10 p2_r50 p2_r90 p2b_f10 p2b_f50 p2b_f90

@@ -31,10 +31,4 @@ xs3 s vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps
 * start-up injector, only has to pull vbp down while s is high
 xs4 vbp s vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw1 vbp vss 20f
-cw2 vn vss 10f
-cw3 nr vss 10f
-cw4 s vss 5f
-
 .ends bias

@@ -22,8 +22,8 @@ xnor2_pclk nor2_mid clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=
 xnor2_pfb n2 p1 nor2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase 1 delay chain
-* Two 3 um long stages set the non-overlap gap (about 4.3 ns at tt, 2.6 ns at ff_cold and
-* 7.4 ns at ss_hot). Two short stages then restore a sharp edge before the drivers split.
+* Two 3 um long stages set the non-overlap gap (on the drawn cell about 5.0 ns at tt, 3.1 ns at
+* ff_cold and 8.5 ns at ss_hot). Two short stages then restore a sharp edge before the drivers split.
 xdelay1a_n delay1a n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdelay1a_p delay1a n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay1b_n delay1b delay1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -45,8 +45,8 @@ xphase2_p phase2 delay2c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=
 
 * p1 hold-off
 * p1 is phase1 OR a copy delayed by two 2 um long stages, so p1 rises with p1e but falls
-* about 2.1 ns after it (1.35 ns at ff_cold). The NOR's series PMOS is wide to keep that
-* fall sharp.
+* about 2.6 ns after it on the drawn cell (1.7 ns at ff_cold). The NOR's series PMOS is wide to
+* keep that fall sharp.
 xholdoff_a_n holdoff_a phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xholdoff_a_p holdoff_a phase1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdoff_b_n holdoff_b holdoff_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,7 +59,8 @@ xp1nor_pa p1n phase1 p1nor_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 a
 * switch drivers
 * Each true/complement pair has the same depth: the one-inverter side goes through an
 * always-on transmission gate that stands in for the missing inverter. Driver widths follow
-* the loads, and gate widths were set for skew under 0.15 ns at every corner.
+* the loads, and the gate widths hold each pair within 0.2 ns of skew at every corner (0.18 ns
+* at ss_hot on the drawn cell).
 
 * p1e, p1eb
 xp1e_pre_n p1e_pre phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -129,26 +130,5 @@ xp2gb_pre_n p2gb_pre p2gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=
 xp2gb_pre_p p2gb_pre p2gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2gb_n p2gb p2gb_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp2gb_p p2gb p2gb_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, estimated
-cw_clkb clkb vss 1f
-cw_n1 n1 vss 1f
-cw_n2 n2 vss 1f
-cw_phase1 phase1 vss 2f
-cw_phase2 phase2 vss 2f
-cw_p1n p1n vss 1f
-cw_p1e_pre p1e_pre vss 1f
-cw_p1eb_pre p1eb_pre vss 1f
-cw_p1_pre p1_pre vss 1f
-cw_p1b_pre p1b_pre vss 1f
-cw_p2_pre p2_pre vss 1f
-cw_p2b_pre p2b_pre vss 1f
-cw_sel_in sel_in vss 1f
-cw_p1gn p1gn vss 1f
-cw_p2gn p2gn vss 1f
-cw_p1g_pre p1g_pre vss 1f
-cw_p1gb_pre p1gb_pre vss 1f
-cw_p2g_pre p2g_pre vss 1f
-cw_p2gb_pre p2gb_pre vss 1f
 
 .ends clkgen

@@ -11,21 +11,22 @@ xbias vdd vss vbp bias
 xcore vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
 xclk vdd vss clk gain5 p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b clkgen
 
-* wires between the blocks, estimated at 0.1 fF/um from the floor plan: bias beside the OTA end
-* of the core (vbp, 200 um) and clkgen below the switch network (clock and select lines, 150 um)
-cw_vbp vbp vss 20f
-cw_p1 p1 vss 15f
-cw_p1b p1b vss 15f
-cw_p1e p1e vss 15f
-cw_p1eb p1eb vss 15f
-cw_p2 p2 vss 15f
-cw_p2b p2b vss 15f
-cw_p1g p1g vss 15f
-cw_p1gb p1gb vss 15f
-cw_p2g p2g vss 15f
-cw_p2gb p2gb vss 15f
-cw_g5 g5 vss 15f
-cw_g5b g5b vss 15f
+* wires between the blocks, estimated at 0.1 fF/um from their lengths in the floor plan
+* (layout/floorplan.py, doc/floorplan_table.rst): bias above the OTA's end of the core and clkgen
+* below the switch network
+cw_vbp vbp vss 5f
+cw_p1 p1 vss 8f
+cw_p1b p1b vss 8f
+cw_p1e p1e vss 9f
+cw_p1eb p1eb vss 9f
+cw_p2 p2 vss 8f
+cw_p2b p2b vss 8f
+cw_p1g p1g vss 8f
+cw_p1gb p1gb vss 8f
+cw_p2g p2g vss 8f
+cw_p2gb p2gb vss 8f
+cw_g5 g5 vss 8f
+cw_g5b g5b vss 8f
 .ends mobsca_open
 
 .subckt mobsca vdd vss inp inn vref clk gain5 out

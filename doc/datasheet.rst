@@ -9,8 +9,8 @@ autozero in every cycle. With the gain5 pin high it has a gain of five instead, 
 125 C and draws under 1 mW.
 
 Every figure below names its source. "Schematic" and "extracted" figures are transistor
-simulations in ngspice, the first with the core's schematic and the second with its extracted
-layout (capacitance only), with the bias and the clock generator as schematics in both.
+simulations in ngspice, the first with the schematics of the three drawn cells (core, bias and
+clock generator) and the second with their extracted layouts (capacitance only).
 "Model" figures come from the Python model in model/, fed with block parameters that its bench
 simulates at the same corner. Noise is an estimate from .noise in each clock phase, because ngspice
 has no periodic noise analysis.
@@ -52,9 +52,33 @@ bounce at the sense resistor, does not reach the output (Converter ripple, below
 .. image:: core_layout.png
    :alt: the drawn core: capacitor array, switch network and OTA
 
-The core (OTA, switch network and capacitor array) is one drawn cell, written by the gdstk
-scripts in layout/ (``make layout``), with DRC, LVS and extraction checked by
-``signoff run signoff/core.toml``. The picture is written by layout/plot.py.
+The core (OTA, switch network and capacitor array) is one drawn cell, and the bias and the clock
+generator are two more, all written by the gdstk scripts in layout/ (``make layout``). Each has
+its own configuration that checks its DRC, LVS and extraction with one row on the cell alone:
+signoff/core.toml (the hold loop's margin), signoff/bias.toml (the drawn bias's current against
+its schematic's) and signoff/clkgen.toml (the non-overlap gaps and p1e's lead). Every figure
+marked "extracted" below comes from the extracted netlists of all three cells. The pictures are
+written by layout/plot.py.
+
+.. image:: bias_layout.png
+   :alt: the drawn bias: the 1:4 PMOS pair in three wells, the NMOS mirror, the start-up and the resistor
+
+.. image:: clkgen_layout.png
+   :alt: the drawn clock generator: an NMOS row and a PMOS row, with the drivers along the top edge
+
+The bias's 1:4 PMOS pair is common-centroid in three n-well islands, because xm2's well sits on
+its own source (nr) and a shared well at vdd would move the current by tens of per cent. The
+clock generator's drivers sit along its top edge, which faces the switch network, in the order of
+the core's clock pins.
+
+.. image:: floorplan.png
+   :alt: floor plan: clkgen under the switch network, bias above the OTA's end of the core
+
+The wires between the three cells are not drawn. cells/mobsca.spice gives each an estimated load of
+0.1 fF/um from its length in the floor plan above (layout/floorplan.py), which places clkgen under
+the switch network and bias above the OTA's end of the core, where vbp enters:
+
+.. include:: floorplan_table.rst
 
 .. image:: output_cycle.png
    :alt: clk, p1, p2, oa and out over one clock cycle at ss_hot
@@ -120,14 +144,14 @@ and 1 ns edges:
      - ss_cold
      - ff_hot
    * - rise of clk to the fall of p1e (ns)
-     - 4.57
-     - 7.11
-     - 3.00
-     - 5.31
-     - 5.56
+     - 5.29
+     - 8.24
+     - 3.44
+     - 6.28
+     - 6.38
 
-These come from the clock generator's schematic, which stays a schematic in every run, so the
-extracted and schematic figures are the same.
+These come from the extracted clock generator in the extracted run. Its drawn wiring makes every
+delay about 15 % to 20 % longer than on the schematic (2.95 ns to 7.00 ns there).
 
 Operating conditions
 --------------------
@@ -161,8 +185,8 @@ Results
 -------
 
 The table gives each row at every corner where it is judged. Schematic figures come from
-``signoff run signoff/mobsca.toml -D core_layout=`` and extracted figures from
-``signoff run signoff/mobsca.toml``, the run that CI makes on every landing. The model column
+``signoff run signoff/mobsca.toml -D core_layout= -D bias_layout= -D clkgen_layout=`` and
+extracted figures from ``signoff run signoff/mobsca.toml``, the run that CI makes on every landing. The model column
 gives the model's own figure for the row where it has one, from the ``model`` bench of the
 extracted run at the corner's temperature, or at 125 C for the noise row (``make datasheet``). A
 row at more than one condition (supply shift at -40 C and 125 C, start-up at three ramps) gives
@@ -172,8 +196,11 @@ doc/datasheet_tables.py from those runs.
 
 .. include:: results_table.rst
 
-The stretch goals are 0.3 % of gain error at tt, which is met only just (-0.29 % on the extracted
-core), and 800 uV of noise, which is missed (see Open items).
+The stretch goals are 0.3 % of gain error at tt, which is met only just (-0.299 %, extracted), and
+800 uV of noise, which is missed (see Open items). Of the 0.011 % that the gain error at tt moved
+when bias and clkgen were drawn, the drawn clock generator takes 0.005 %: with its schematic and
+the same wire loads it reads -0.294 % (``gain`` at tt with ``-D clkgen_layout=``), and the rest
+came with the floor plan's wire loads and the drawn bias.
 
 Converter ripple
 ----------------
@@ -185,7 +212,7 @@ side by side with the gain bench's sources, clock and ADC load, one quiet and th
 0.5625, 1.5625 and 3.0625 MHz. Each frequency lies 62.5 kHz above a multiple of the 500 kHz
 sample rate, so eight hold phases see the ripple at eight phases 45 degrees apart, and the table
 gives the largest difference of out from the quiet copy over those eight phases, 50 mV in, on the
-extracted core (``ripple_ground``, ``ripple_supply``; rows ripple_ground and ripple_supply, at
+extracted layouts (``ripple_ground``, ``ripple_supply``; rows ripple_ground and ripple_supply, at
 most 1 mV). In the supply benches the clock and the ADC switch come from the quiet supply.
 
 .. include:: ripple_table.rst
@@ -215,7 +242,7 @@ about 30 MHz, where the unity-gain loop peaks, so it is the loop's bandwidth rat
 sets this part.
 
 The budget below puts each term of the model beside the same group of devices in the transistor
-estimate, at 125 C on the extracted core. The first stage is the input pair, the mirror and the
+estimate, at 125 C on the extracted layouts. The first stage is the input pair, the mirror and the
 tail, the second stage is its NMOS and its current source, and the switches and sources are the
 switches on the x side and the 100 ohm inp source. S_p with its resistor, the vref source and the
 inn source with the copy of S1 are the xp loop's groups. The transistor groups carry their flicker
@@ -245,9 +272,9 @@ between the autozero level and the output, and Cf carries that to the output wit
 so the gain error at an output is -(1/beta) times the mean of 1/A0 over the swing. A0 falls at the
 top of the output range at 1.62 V, most at ff_hot, which bends the transfer there. The hold
 phase's settling adds most at ss_hot, where the hold loop's time constant is longest (126 ns,
-against 72 ns at ff_cold, from the model bench's closed-loop runs). The extracted core's end of
-the hold phase lies -0.043 % from the same phase held 1 us longer at ss_hot (row settling). The
-model's gain error is within 0.03 % of the extracted figure at tt, ss_hot, ff_cold and ss_cold,
+against 72 ns at ff_cold, from the model bench's closed-loop runs). The extracted end of
+the hold phase lies -0.045 % from the same phase held 1 us longer at ss_hot (row settling). The
+model's gain error is within 0.035 % of the extracted figure at tt, ss_hot, ff_cold and ss_cold,
 and reads 0.07 % more negative at ff_hot, the corner where A0 changes most across the output
 range.
 
@@ -256,7 +283,7 @@ range.
 
 Gain error and deviation from the best-fit line over a slow 0 mV to 100 mV ramp of 4096 samples,
 without noise, from the model at each corner (``make records``). The transistor figures are the
-five-level rows of the results table (inl, on the extracted core).
+five-level rows of the results table (inl, extracted).
 
 Gain of five
 ------------
@@ -281,18 +308,18 @@ its noise bench has the DC path scaled to the gain, with oa checked against vref
 output noise is nearly the same in both settings, because the same charges on x and xp and the
 same hold loop make it, so the input-referred noise at 125 C is 106 uV in the gain of ten and
 205 uV in the gain of five (ff_cold, the worst corner of both). The gated clock lines hold the
-non-overlap gaps (2.52 ns to 7.51 ns) and p1e's lead (1.51 ns at least) at every corner, like the
+non-overlap gaps (2.94 ns to 8.93 ns) and p1e's lead (1.82 ns at least) at every corner, like the
 ungated ones.
 
 **Changing the gain.** gain5 may change at any time but in the last 150 ns before a rise of clk.
 A change in the hold phase (clk high) leaves the sample in progress in the old setting. The mode
 bench toggles gain5 in mid hold phase both ways and reads out at the end of that phase within
 0.036 % of a copy that keeps its setting (row mode_in_progress, at most 0.05 %, at ff_cold). The
-sample whose autozero phase starts after the change is in the new setting within 0.044 % of its
+sample whose autozero phase starts after the change is in the new setting within 0.036 % of its
 settled value (row mode_first_sample, at most 0.1 %, at ff_cold). A change late in the autozero
 phase spoils that cycle's sample, because half B's bottom plates and x must settle in the
 autozero loop before p1e falls. ``make mode-window`` changes gain5 at 0 ns to 200 ns before the
-rise of clk, up on one copy and down on another, on the extracted core, and gives the window as the
+rise of clk, up on one copy and down on another, on the extracted layouts, and gives the window as the
 least offset at which, and at every larger offset, both directions read within 0.1 % of the
 settled sample:
 
@@ -368,7 +395,7 @@ The model
 
 model/mobsca.py holds the equations, and model/bench.py is the ``model`` bench. At each corner the
 bench runs three decks on the netlists that signoff gives (``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, the extracted core with the bias and clock generator):
+``$SIGNOFF_NETLIST``, the extracted core, bias and clock generator):
 
 #. the noise bench's own deck, which gives the transistor estimate, with the operating point of
    every device in the core printed after its ``op`` and each device's integrated contribution
@@ -417,3 +444,7 @@ How the figures were made
      - ``make ripple-paths``
    * - the window of a change of gain5, extracted
      - ``make mode-window``
+   * - each cell's DRC, LVS, extraction, area and own row
+     - ``signoff run signoff/core.toml``, ``signoff/bias.toml`` and ``signoff/clkgen.toml``
+   * - layout pictures, floor plan and wire lengths
+     - layout/plot.py, ``make floorplan``

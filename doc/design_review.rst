@@ -10,7 +10,9 @@ drawn core and of the plan for converter ripple: 17 to 20 were measured or read 
 and 21 to 25 come from hand analysis of the plan on the model's small-signal network, with 24 also
 run. Cases 26 to 28 and 31 come from the review of the plan for the gain of five, a hand analysis
 of the plan against the design as built, and were fixed in the plan before the gain of five was
-built. The last column names the bench, row or run that covers the case.
+built. Cases 29 and 30 come from the review of the plan to draw the bias and the clock
+generator, and were fixed in the plan before either was drawn. The last column names the bench,
+row or run that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +264,24 @@ built. The last column names the bench, row or run that covers the case.
        path's own source. ``loop_hold`` does the same.
      - ``noise`` in the gain of five (row ``noise_five``), which prints oa's operating point and
        the gain it checked against.
+   * - 29
+     - Once the bias is drawn and the main configuration takes its layout, the bench bias_op can't
+       run, because it reads the currents of the reference devices, the start-up devices and the
+       resistor by instance name, and the flat extracted netlist renames them. The whole sign-off
+       run would fail.
+     - medium
+     - bias_op runs in the schematic configuration (signoff/mobsca_schematic.toml), with its row
+       ``bias_startup_release``. On the drawn bias the current is read from the supply, as the
+       start-up bench does.
+     - ``bias_op`` on the schematic; ``startup`` on the extracted bias in the main
+       configuration; ``bias_ref`` in signoff/bias.toml.
+   * - 30
+     - xm2, the reference's four-unit PMOS, has its n-well on its own source (nr). Interdigitated
+       with xm1 in one well at vdd, it would see about 24 mV of body effect against the 96 mV across
+       the resistor and move the reference current by tens of per cent.
+     - low
+     - The 1:4 pair is drawn common-centroid in three well islands, xm2's two halves on nr either
+       side of xm1 on vdd.
+     - ``bias_ref`` (row ``bias_current``, the drawn bias's current against its schematic's at
+       every corner, within 5 %). A scratch copy of the extracted bias with xm2's bodies moved to
+       vdd read -25.1 % in the same deck at tt.

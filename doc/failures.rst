@@ -493,3 +493,25 @@ The pull-downs are 1 um wide (about 0.4 kohm at tt). Half B then settles with a 
 about 2 ns after a change of gain5, well inside the window that the autozero loop's own recovery
 sets (Datasheet, "Gain of five").
 
+
+Bias drawn: rings and vias on the rails
+---------------------------------------
+
+The first drawing of the bias laid xs3's guard ring over the taller ring of the NMOS mirror, as
+the OTA's rows do, which put their tap contacts too close (licon.2) and left 0.05 um notches in
+metal 1 (m1.2). The mirror got a ring of its own, with the strips of xs3 and xs4 joined by one
+metal 1 bar. That ring first stood 0.4 um from xs3's, so their p implants came closer than
+0.38 um (psdm.1), and the gap became 0.7 um. LVS then found vbp and the start-up node s shorted
+to vss: the vias up to metal 3 on xs4's drain, on the mirror's xm4 drain and on xs3's drain sat
+over the vss rail, and their metal 2 landings touched it. They now start 0.3 um above the rail.
+
+Clock generator drawn: implants and contact rows
+------------------------------------------------
+
+Each device from the kit's generator brings its own n or p implant, and in the clock generator's
+tight rows neighbouring implants ended less than 0.38 um apart (nsdm.1, psdm.1 in KLayout). One
+implant rectangle now covers the whole NMOS row and one the whole PMOS row. The tap strips' contact
+rows started off the 5 nm grid, so snapping each edge on its own made some cuts 0.175 um long and
+some gaps too narrow (licon.2, mcon.2 in both DRC decks). Each row's start is snapped first. LVS
+also refused the schematic's estimated wire loads, which are ideal capacitors with nothing drawn
+for them. They were removed once the cell was drawn, as the extracted netlist carries the wiring.

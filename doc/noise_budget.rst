@@ -112,7 +112,7 @@ network with 30:3.
 
 The flicker terms (the .1overf parts) are each 0.1 % of the autozero phase's power or less in
 this band, so they are left in "the rest". The limit is 1200 uV, and we keep 10 % margin, that is
-at most 1080 uV, at every corner on the extracted core (row noise_margin). The extracted core
+at most 1080 uV, at every corner on the extracted layouts (row noise_margin). The extracted run
 gives 1064 uV at the same corner (``noise`` in ``signoff/mobsca.toml``). The stretch goal
 of 800 uV would need about 40 % less noise power, most of it from the mirror and the second stage.
 No attempt at it was made in this step, and it stays open.

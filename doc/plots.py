@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the plot runs of the extracted core (make plots); the PNGs it writes are generated."""
+"""Datasheet plots from the plot runs of the extracted cells (make plots); the PNGs it writes are generated."""
 
 import sys
 from pathlib import Path

@@ -44,86 +44,95 @@ the setting that the pin asks for.
 
 ## Results
 
-The core (OTA, switch network and capacitor array) is drawn as one cell and judged on its
-extracted layout, with the bias and the clock generator as schematics. The extracted figures come
+The core (OTA, switch network and capacitor array), the bias and the clock generator are drawn
+as three cells, and every row is judged on their extracted layouts. The extracted figures come
 from `signoff run signoff/mobsca.toml`, the run that CI makes on every landing. The schematic
-figures come from the same rows with the core's schematic, `signoff run signoff/mobsca.toml -D
-core_layout=`. That run ends in SIGNOFF FAIL, because x_coupling reads the extracted core and
-can't be measured on a schematic. Each cell gives the worst value over the five corners (tt,
+figures come from the same rows with the three cells' schematics, `signoff run
+signoff/mobsca.toml -D core_layout= -D bias_layout= -D clkgen_layout=`. That run ends in SIGNOFF
+FAIL, because x_coupling reads the extracted core and can't be measured on a schematic. Each cell gives the worst value over the five corners (tt,
 ss_hot, ff_cold, ss_cold and ff_hot) and where it occurs. Noise is an estimate from .noise in each
 clock phase, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Schematic | Extracted core |
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.26 % | -0.29 % |
+| gain error, typical | within 0.5 % | -0.26 % | -0.30 % |
 | gain error, every corner | within 1 % | -0.38 % (ff_hot) | -0.41 % (ff_hot) |
 | output noise at 125 C | at most 1200 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
-| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.07 mV (tt) | 0.04 mV (ss_cold) |
+| input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.06 mV (tt) | 0.05 mV (ss_cold) |
 | phase margin, hold loop | at least 60 deg | 91.3 deg (ss_cold) | 90.9 deg (ss_cold) |
 | phase margin, autozero loop | at least 60 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
-| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.30 mV (ff_cold, -40 C) | -0.30 mV (tt, -40 C) |
+| output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.28 mV (ff_cold, -40 C) | -0.33 mV (tt, -40 C) |
 | supply power | at most 1 mW | 0.86 mW (tt) | 0.86 mW (tt) |
-| bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 to 1.0001 | 0.99998 to 1.0001 |
+| bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 to 1.00006 | 0.99998 to 1.00014 |
 | model noise against transistors | within 20 % | 3.5 % (ss_cold) | -7.5 % (ff_hot) |
 
 The model row compares the model's output noise with the transistor estimate at each corner's own
 temperature (doc/datasheet.rst gives every corner and each term). The stretch goals are 0.3 % of
-gain error (met, only just: -0.29 % at tt on the extracted core) and 800 uV of noise (missed). The
-core's own configuration, `signoff run signoff/core.toml`, checks its DRC (KLayout and Magic), LVS
-and extraction and holds its hold-phase margin to 60 deg with the switches held by DC gate levels
-(90.9 deg at worst). `signoff/mobsca_schematic.toml` holds the noise row on the schematic too
-(1025 uV) and the resistance of the autozero path from x to oa (350 ohm at ss_hot, at most
-400 ohm). The project's own rows hold the plan's budgets, the review cases and the converter
-ripple:
+gain error (met, only just: -0.299 % at tt extracted) and 800 uV of noise (missed). Each drawn
+cell has its own configuration, which checks its DRC (KLayout and Magic), LVS and extraction and
+holds one row on the cell alone, extracted:
 
-| Row | Limit | Schematic | Extracted core |
+| Configuration | Row | Limit | Worst |
+|---|---|---|---|
+| signoff/core.toml | hold-phase margin, switches held by DC gate levels | at least 60 deg | 90.9 deg (ss_cold) |
+| signoff/bias.toml | reference current against the schematic's | within 5 % | -0.093 % (ss_cold) |
+| signoff/clkgen.toml | non-overlap gaps, plain and gated | 2 ns to 10 ns | 2.94 ns (ff_cold) to 8.93 ns (ss_hot) |
+| signoff/clkgen.toml | lead of p1e over p1 and p1g | at least 1 ns | 1.68 ns (ff_cold) |
+
+`signoff/mobsca_schematic.toml` holds the noise row on the schematic too (1025 uV), the
+resistance of the autozero path from x to oa (350 ohm at ss_hot, at most 400 ohm) and the bias's
+start-up current once the reference runs (0.35 % of the reference at ff_cold, at most 1 %), which
+it reads by instance name. The project's own rows hold the plan's budgets, the review cases and
+the converter ripple:
+
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
 | ground ripple, 10 mV pp on both inputs, 0.56 to 3.06 MHz | at most 1 mV | 0.67 mV (ff_hot) | 0.63 mV (ff_hot) |
 | supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.86 mV (ff_hot) | 0.49 mV (ss_cold) |
-| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.082 mV (tt) | 0.032 mV (tt) |
-| sampling instant, rise of clk to the fall of p1e | 2 ns to 15 ns | 3.0 ns to 7.1 ns | 3.0 ns to 7.1 ns |
+| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.090 mV (tt) | 0.060 mV (tt) |
+| sampling instant, rise of clk to the fall of p1e | 2 ns to 15 ns | 2.9 ns to 7.0 ns | 3.4 ns to 8.2 ns |
 | output noise at 125 C, 10 % margin | at most 1080 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
 | phase margin, autozero loop, 3 deg margin | at least 63 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
 | supply power, 10 % margin | at most 0.9 mW | 0.86 mW (tt) | 0.86 mW (tt) |
-| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.008 % (ff_hot) | -0.031 % (ff_cold) |
-| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.013 % (ff_hot) | -0.047 % (ff_cold) |
-| integral nonlinearity, five levels | within 0.05 % of span | 0.005 % (ff_hot) | 0.010 % (ff_cold) |
-| end of hold phase against 1 us later | within 0.05 % | -0.026 % (ss_hot) | -0.044 % (ss_hot) |
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.007 % (ff_hot) | -0.030 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.012 % (ff_hot) | -0.040 % (ff_cold) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.005 % (ff_hot) | 0.009 % (ff_cold) |
+| end of hold phase against 1 us later | within 0.05 % | -0.026 % (ss_hot) | -0.045 % (ss_hot) |
 | coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.108 fF |
 | coupling from xp to oa, oo, out and y | within 0.2 fF | needs the extraction | 0.008 fF |
 | coupling from xp to bot | within 2 fF | needs the extraction | 0.026 fF |
 | OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 57.4 dB (ff_hot, missed) | OTA schematic only |
 | OTA gain, typical | at least 80 dB | 67.8 dB (missed) | OTA schematic only |
-| non-overlap gaps | 2 ns to 10 ns | 2.62 ns to 7.50 ns | 2.62 ns to 7.50 ns |
-| lead of p1e over p1 | at least 1 ns | 1.40 ns (ff_cold) | 1.40 ns (ff_cold) |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.009 mV (ss_cold) | 0.015 mV (ss_hot) |
+| non-overlap gaps | 2 ns to 10 ns | 2.57 ns to 7.41 ns | 3.06 ns to 8.91 ns |
+| lead of p1e over p1 | at least 1 ns | 1.41 ns (ff_cold) | 1.68 ns (ff_cold) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | -0.026 mV (ff_cold) | -0.019 mV (ff_hot) |
 
 Without the balanced input, 10 mV pp on both inputs at 0.75 MHz moved out by 71 mV and 50 mV pp
 on vdd at 2.3 MHz by 8.1 mV. The ripple table at every corner and frequency is in the datasheet,
 and doc/ripple.rst gives the balanced input's charge equations, a check of them against a run,
-and the supply's ripple path by path. Both inputs are sampled at the fall of p1e, 3.0 ns to
-7.1 ns after the rise of clk, so a converter clocked from the same source should place that
+and the supply's ripple path by path. Both inputs are sampled at the fall of p1e, 3.4 ns to
+8.2 ns after the rise of clk, so a converter clocked from the same source should place that
 instant at the middle of its on-time or off-time, where its triangular ripple equals its mean.
 
 The gain of five has its own project rows, run with gain5 high on the gain bench's sources, clock
-and ADC load and judged at every corner on the extracted core like the gain of ten. Each cell
+and ADC load and judged at every corner on the extracted layouts like the gain of ten. Each cell
 gives the worst corner, and the datasheet gives every corner.
 
-| Row | Limit | Gain of ten, extracted core | Gain of five, extracted core |
+| Row | Limit | Gain of ten, extracted | Gain of five, extracted |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.29 % | -0.30 % |
+| gain error, typical | within 0.5 % | -0.30 % | -0.29 % |
 | gain error, every corner | within 1 % | -0.41 % (ff_hot) | -0.40 % (ff_hot) |
-| integral nonlinearity, five levels | within 0.05 % of span | 0.010 % (ff_cold) | 0.009 % (ff_cold) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.009 % (ff_cold) | 0.009 % (ff_cold) |
 | output noise at 125 C | at most 1200 uV | 1064 uV (ff_cold) | 1025 uV (ff_cold) |
 | input-referred noise at 125 C | none | 106 uV (ff_cold) | 205 uV (ff_cold) |
-| ground ripple, 10 mV pp on both inputs | at most 1 mV | 0.63 mV (ff_hot) | 0.24 mV (ff_hot) |
+| ground ripple, 10 mV pp on both inputs | at most 1 mV | 0.63 mV (ff_hot) | 0.25 mV (ff_hot) |
 | phase margin, autozero loop | at least 63 deg | 64.2 deg (ff_cold) | 65.2 deg (ff_cold) |
 | phase margin, hold loop | at least 60 deg | 90.9 deg (ss_cold) | 92.5 deg (ff_cold) |
 | model noise against transistors | within 20 % | -7.5 % (ff_hot) | -6.7 % (ff_hot) |
-| non-overlap gaps, half B's gated lines | 2 ns to 10 ns | | 2.52 ns to 7.51 ns |
-| lead of p1e over p1g | at least 1 ns | | 1.51 ns (ff_cold) |
+| non-overlap gaps, half B's gated lines | 2 ns to 10 ns | | 2.94 ns to 8.93 ns |
+| lead of p1e over p1g | at least 1 ns | | 1.82 ns (ff_cold) |
 | mode change in mid hold phase, sample in progress | within 0.05 % | | 0.036 % (ff_cold) |
-| mode change, first sample in the new setting | within 0.1 % | | 0.044 % (ff_cold) |
+| mode change, first sample in the new setting | within 0.1 % | | 0.036 % (ff_cold) |
 
 The gain-of-five ripple copy reads 100 mV with 10 mV pp at 0.5625 MHz and 3.0625 MHz together.
 The output noise is nearly the same in both settings, because the same charges on x and xp and
@@ -135,7 +144,7 @@ phase leaves the sample in progress in the old setting (row mode_in_progress), a
 whose autozero phase starts after the change is in the new setting (row mode_first_sample). A
 change late in the autozero phase spoils that one sample, because half B's bottom plates and x
 must settle in the autozero loop before p1e falls. `make mode-window` changes gain5 at 0 ns to
-200 ns before the rise of clk on the extracted core, and the window in which the sample is more
+200 ns before the rise of clk on the extracted layouts, and the window in which the sample is more
 than 0.1 % off is 80 ns at tt, 120 ns at ss_hot, 60 ns at ff_cold, 80 ns at ss_cold and 60 ns at
 ff_hot.
 
@@ -196,22 +205,53 @@ of them, written by tables/summary.py.
 
 ## Layout
 
-`make layout` draws the core into build/gds/core.gds with the gdstk scripts in layout/. Magic's
-own generators draw the kit devices (transistors, MIM units and the poly resistor), and
-layout/kit.py places them and draws contact stacks, wires and labels. Each block has its own
-script (caparray.py, swnet.py, ota.py), and core.py places the three and wires them. The array is
-a cross-coupled quad inside a ring of dummy units tied to vss: the x network fills two opposite
-quadrants and the xp network the other two, with a dummy row and column between them, so every
-group's centroid is at the centre while no xp plate faces a bot or y plate. Within each quadrant
-three columns belong to half A and three to half B, ten units each, and both quadrants of a network
-use the same columns, so each half's centroid is at the centre too. The input pair and the
-mirror are drawn ABBA with dummy fingers. x and xp each run alone on metal 4, over a vss shield,
-from the array through the switch network to the OTA's inputs.
+`make layout` draws the three leaf cells into build/gds (core.gds, bias.gds and clkgen.gds) with
+the gdstk scripts in layout/. Magic's own generators draw the kit devices (transistors, MIM units
+and the poly resistors), and layout/kit.py places them and draws contact stacks, wires and labels.
+Each block of the core has its own script (caparray.py, swnet.py, ota.py), and core.py places the
+three and wires them. The array is a cross-coupled quad inside a ring of dummy units tied to vss:
+the x network fills two opposite quadrants and the xp network the other two, with a dummy row and
+column between them, so every group's centroid is at the centre while no xp plate faces a bot or
+y plate. Within each quadrant three columns belong to half A and three to half B, ten units each,
+and both quadrants of a network use the same columns, so each half's centroid is at the centre
+too. The input pair and the mirror are drawn ABBA with dummy fingers. x and xp each run alone on
+metal 4, over a vss shield, from the array through the switch network to the OTA's inputs.
 
 ![drawn core](doc/core_layout.png)
 
-doc/core_layout.png is written by layout/plot.py from the drawn core (run it with $PYTHON_EXE,
-which has KLayout's Python module).
+bias.py draws the reference. The 1:4 PMOS pair is common-centroid in three n-well islands, xm2's
+two halves on nr either side of xm1 on vdd, because xm2's well sits on its own source. The NMOS
+mirror is one four-finger device wired ABBA, the start-up devices sit beside it, and the poly
+resistor is drawn straight between two dummies tied to vss. clkgen.py draws the clock generator
+as an NMOS row and a PMOS row with a channel of metal 2 tracks between them, local wiring on li and
+metal 1, and the switch drivers along the top edge in the order of the core's clock pins, with
+each true and complement pair drawn alike.
+
+![drawn bias](doc/bias_layout.png)
+
+![drawn clock generator](doc/clkgen_layout.png)
+
+The three cells are placed side by side in the floor plan below (layout/floorplan.py): clkgen
+under the switch network, whose clock lines it drives, and bias above the OTA's end of the core,
+where vbp enters, so that vbp stays short and away from the clock lines. The wires between the
+cells are not drawn, so cells/mobsca.spice carries an estimated load of 0.1 fF/um on each, from
+its length in the floor plan (doc/floorplan_table.rst, 54 um for vbp and 79 um to 90 um for the
+clock and select lines). tests/test_floorplan.py checks that cells/mobsca.spice and the clkgen
+bench carry the table's loads.
+
+![floor plan](doc/floorplan.png)
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| core | 644.3 um | 152.8 um | 98423 um^2 |
+| bias | 39.0 um | 41.5 um | 1619 um^2 |
+| clkgen | 76.7 um | 12.2 um | 932 um^2 |
+
+The pictures are written by layout/plot.py (run it with $PYTHON_EXE, which has KLayout's Python
+module, as `layout/plot.py build/gds/bias.gds doc/bias_layout.png --size 420 446`) and the floor
+plan by `make floorplan`. Each cell's own configuration (signoff/core.toml, signoff/bias.toml and
+signoff/clkgen.toml) checks its DRC (KLayout and Magic), LVS and extraction, with one row on the
+cell alone.
 
 ## Getting started
 
@@ -220,7 +260,7 @@ the packages in requirements.txt (gdstk, matplotlib, numpy, pytest, installed by
 `signoff`, the sign-off command installed on the design machines. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make demo    # the core drawn, and the whole amplifier's transient at tt with its printed figures
+    make demo    # the three cells drawn, and the whole amplifier's transient at tt with its printed figures
     make test    # the Python tests, signoff run on every configuration, then the open items
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
@@ -230,8 +270,8 @@ shortest benches at the crossings outside the sign-off corners (doc/crossings.rs
 (after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
 datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
 that prints "name = number" lines, except x_coupling, a short script that reads the extracted
-core, and model, the model's bench. Six planted faults check that the checks catch a slip, each
-a patch in tests/cases/:
+core, and model, the model's bench, and bias_ref, which runs the drawn bias beside its
+schematic. Seven planted faults check that the checks catch a slip, each a patch in tests/cases/:
 
 | Fault | Slip | Must fail |
 |---|---|---|
@@ -240,7 +280,8 @@ a patch in tests/cases/:
 | cf_p_three_units | one Cf_p unit drawn and netlisted as a dummy | cm_step |
 | model_autozero_at_output | the model reads the autozero phase's noise at the OTA output | model_noise |
 | model_second_stage_dropped | the model without the second stage's and Rz's noise in the autozero phase | model_noise, a listed miss: with the 40:4 array it reads only 15.9 % to 19.8 % low |
-| gain_select_inverted | the gain5 buffer's second stage driven from gain5 itself, so that gain5 low gives the gain of five | gain_error_typ |
+| gain_select_inverted | the gain5 buffer's second stage driven from gain5 itself, drawn and netlisted, so that gain5 low gives the gain of five | gain_error_typ |
+| p1e_open | p1e's driver output drawn without its via to the pin | lvs (signoff/clkgen.toml) |
 
 The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
 note (the balanced input's charge equations and the supply's ripple path by path),
