@@ -339,12 +339,12 @@ settled sample:
      - 80
      - 60
 
-A change at the rise of clk itself gives a sample 25 % to 78 % of the span off, and a change 80 ns
-before it at ss_hot 0.30 % off. The offsets step by 20 ns up to 80 ns and then by 40 ns and 80 ns,
+A change at the rise of clk itself gives a sample 19 % to 72 % of the span off, and a change 80 ns
+before it at ss_hot 0.27 % off. The offsets step by 20 ns up to 80 ns and then by 40 ns and 80 ns,
 so each window is the first step that reads clean, not an interpolated edge. The rule's 150 ns
 lies above the worst corner's 120 ns (ss_hot), between two offsets, 120 ns and 200 ns, that read
-clean at every corner. The corners ran in two calls of the same bench, tt and ss_cold after the
-other three, because five decks of 16 copies at once did not fit in 24 GB.
+clean at every corner. The corners run three at a time, because each deck of 16 copies takes about
+6.5 GB. The windows are the same as with bias and clkgen as schematics.
 
 The sample in progress moves about ten times more on the extracted core than on the schematic
 (at most 0.003 % on the schematic, 0.025 % to 0.036 % extracted). Part of it is the gain lines' coupling to the
