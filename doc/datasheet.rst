@@ -186,11 +186,11 @@ Results
 
 The table gives each row at every corner where it is judged. Schematic figures come from
 ``signoff run signoff/mobsca.toml -D core_layout= -D bias_layout= -D clkgen_layout=`` and
-extracted figures from ``signoff run signoff/mobsca.toml``, the run that CI makes on every landing. The model column
-gives the model's own figure for the row where it has one, from the ``model`` bench of the
-extracted run at the corner's temperature, or at 125 C for the noise row (``make datasheet``). A
-row at more than one condition (supply shift at -40 C and 125 C, start-up at three ramps) gives
-its worst. The offset is the mean and three sigma of 20 mismatch samples, which the model does not
+extracted figures from ``signoff run signoff/mobsca.toml``, the run that CI makes on every
+landing. The model column gives the model's own figure for the row where it has one, from the
+``model`` bench of the extracted run at the corner's temperature, or at 125 C for the noise row
+(``make datasheet``). A row at more than one condition (supply shift at -40 C and 125 C, start-up
+at three ramps) gives its worst. The offset is the mean and three sigma of 20 mismatch samples, which the model does not
 cover. The gain error at tt is the typical row (limit 0.5 %). The tables are written by
 doc/datasheet_tables.py from those runs.
 

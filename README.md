@@ -49,7 +49,8 @@ as three cells, and every row is judged on their extracted layouts. The extracte
 from `signoff run signoff/mobsca.toml`, the run that CI makes on every landing. The schematic
 figures come from the same rows with the three cells' schematics, `signoff run
 signoff/mobsca.toml -D core_layout= -D bias_layout= -D clkgen_layout=`. That run ends in SIGNOFF
-FAIL, because x_coupling reads the extracted core and can't be measured on a schematic. Each cell gives the worst value over the five corners (tt,
+FAIL, because x_coupling reads the extracted core and can't be measured on a schematic. Each cell
+gives the worst value over the five corners (tt,
 ss_hot, ff_cold, ss_cold and ff_hot) and where it occurs. Noise is an estimate from .noise in each
 clock phase, because ngspice has no periodic noise analysis.
 
@@ -249,9 +250,7 @@ bench carry the table's loads.
 
 The pictures are written by layout/plot.py (run it with $PYTHON_EXE, which has KLayout's Python
 module, as `layout/plot.py build/gds/bias.gds doc/bias_layout.png --size 420 446`) and the floor
-plan by `make floorplan`. Each cell's own configuration (signoff/core.toml, signoff/bias.toml and
-signoff/clkgen.toml) checks its DRC (KLayout and Magic), LVS and extraction, with one row on the
-cell alone.
+plan by `make floorplan`.
 
 ## Getting started
 
@@ -269,9 +268,9 @@ shortest benches at the crossings outside the sign-off corners (doc/crossings.rs
 `make mode-window` the sweep of a gain5 change across the autozero phase (datasheet, Gain of five). `make plots`
 (after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
 datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
-that prints "name = number" lines, except x_coupling, a short script that reads the extracted
-core, and model, the model's bench, and bias_ref, which runs the drawn bias beside its
-schematic. Seven planted faults check that the checks catch a slip, each a patch in tests/cases/:
+that prints "name = number" lines, except three scripts: x_coupling, which reads the extracted
+core, model, the model's bench, and bias_ref, which runs the drawn bias beside its schematic.
+Seven planted faults check that the checks catch a slip, each a patch in tests/cases/:
 
 | Fault | Slip | Must fail |
 |---|---|---|
