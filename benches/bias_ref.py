@@ -2,20 +2,18 @@
 """Reference current of the drawn bias against its schematic, both at one corner in one deck."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.bench import BenchError, run  # noqa: E402
+
 SCHEMATIC = ROOT / "cells" / "bias.spice"
 RENAMED = "bias_schematic"
 LEAST_UA = 1.0
 TIMEOUT_S = 600
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def renamed_schematic():
@@ -70,25 +68,7 @@ print vbp_schematic
 
 
 def simulate(work, text):
-    path = work / "bias_ref.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (work / "bias_ref.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "could not find" in line.lower()]
-    if result.returncode != 0 or errors:
-        shown = "\n".join((errors or log.splitlines())[-10:])
-        raise BenchError(f"ngspice failed (exit {result.returncode}), see bias_ref.log:\n{shown}")
-    printed = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            printed[match.group(1).lower()] = float(match.group(2))
+    printed = run(work, "bias_ref", text, timeout=TIMEOUT_S)
     missing = [name for name in ("drawn_ua", "schematic_ua", "vbp_drawn", "vbp_schematic") if name not in printed]
     if missing:
         raise BenchError(f"ngspice printed no value for {', '.join(missing)}, see bias_ref.log")

@@ -47,15 +47,15 @@ def prepare(work):
     (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
 
-def run(work, name, deck):
+def run(work, name, deck, timeout=TIMEOUT_S):
     """Run one deck in the bench's folder and return what it printed as name = number."""
     path = work / f"{name}.sp"
     path.write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+                                text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {TIMEOUT_S} s") from None
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines()
