@@ -272,14 +272,5 @@ def draw(library):
     return cell, pins
 
 
-def main():
-    output = Path(sys.argv[1]) if len(sys.argv) > 1 else kit.ROOT / "build" / "gds" / "bias.gds"
-    library = gdstk.Library("mobsca", unit=1e-6, precision=5e-9)
-    draw(library)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    print(f"wrote {output}")
-
-
 if __name__ == "__main__":
-    main()
+    kit.write(draw, "bias")

@@ -538,15 +538,5 @@ def draw(library):
                   for net, rects in pins.items()}
 
 
-def main():
-    output = Path(sys.argv[1]) if len(sys.argv) > 1 else kit.ROOT / "build" / "gds" / "clkgen.gds"
-    library = gdstk.Library("mobsca", unit=1e-6, precision=5e-9)
-    cell, pins = draw(library)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {output}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    kit.write(draw, "clkgen")

@@ -3,6 +3,7 @@
 import hashlib
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -187,3 +188,14 @@ def place(parent, cell, x, y):
     reference = gdstk.Reference(cell, (snap(x), snap(y)))
     parent.add(reference)
     return reference
+
+
+def write(draw, name):
+    """Draw one cell into a fresh library and write it to the path on the command line, or build/gds/NAME.gds."""
+    output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{name}.gds"
+    library = gdstk.Library("mobsca", unit=1e-6, precision=5e-9)
+    draw(library)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = [cell for cell in library.top_level() if cell.name == name][0].bounding_box()
+    print(f"wrote {output}: {x1 - x0:.2f} um by {y1 - y0:.2f} um")
