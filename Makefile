@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout layout-core layout-bias layout-clkgen floorplan crossings ripple-paths mode-window plots records datasheet pytest signoff test clean
+.PHONY: all setup demo sim tables layout layout-core layout-bias layout-clkgen floorplan crossings ripple-paths mode-window supply-step-sweep plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -65,6 +65,18 @@ ripple-paths:
 mode-window: layout
 	$(PYTHON) benches/mode/window.py
 	signoff sim signoff/mode/mode.toml mode_window --corner $(RIPPLE_CORNERS) -j 3 --out build/mode_window
+
+# supply steps at the sampling edges, the full sweep of offsets, by hand on the extracted cells at
+# every corner; the decks are written by benches/step/sweep.py. Each holds 17 copies of the
+# amplifier and takes about 6.5 GB, so three run at once. Figures go to build/supply_step.log.
+STEP_DECKS := sweep_1 sweep_2 sweep_3 sweep_4 sweep_5
+supply-step-sweep: layout
+	$(PYTHON) benches/step/sweep.py
+	@rm -f build/supply_step.log
+	@for deck in $(STEP_DECKS); do \
+	  signoff sim signoff/step/step.toml $$deck --corner $(RIPPLE_CORNERS) -j 3 --out build/supply_step/$$deck \
+	    | tee -a build/supply_step.log || exit 1; \
+	done
 
 # the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
 # Each signoff sim empties its bench's folder, so a bench's corners go in one call.

@@ -33,7 +33,7 @@ rg5 0 g5 200
 * loop opened between the OTA output and the switch side
 vi oa oo dc 0 ac 0
 ii 0 oo dc 0 ac 0
-xdut vdd 0 inp inn vref vref vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
+xdut vdd vdd 0 inp inn vref vref vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
 
 * Bench-only DC path for x, which floats in phase 2, open across the band
 lbig oa xdc 1g

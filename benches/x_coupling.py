@@ -78,6 +78,13 @@ def measure(text, cell="core"):
     figures["x_xp_ff"] = coupling("x", "xp")
     figures["x_botn_ff"] = coupling("x", "botn")
 
+    # a supply step between p1e and the sample reaches x and xp in the ratio of their coupling to
+    # the supplies, so only the difference turns into an output error
+    supply = ("vdd", "vdda")
+    figures["x_supply_ff"] = sum(coupling("x", net) for net in supply)
+    figures["xp_supply_ff"] = sum(coupling("xp", net) for net in supply)
+    figures["supply_imbalance_ff"] = figures["x_supply_ff"] - figures["xp_supply_ff"]
+
     figures["cin_units"] = counts["cin"]
     figures["cf_units"] = counts["cf"]
     figures["cin_n_units"] = counts["cin_n"]

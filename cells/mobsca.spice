@@ -5,10 +5,10 @@
 
 * The blocks joined, with the OTA output (oo) apart from the switch side (oa) and the reference
 * side of xp's autozero switch (vrefp) apart from vref, so that a testbench can open either loop
-* there or read the charge frozen on x and xp.
+* there or read the charge frozen on x and xp. The core's OTA supply (vdda) joins vdd here.
 .subckt mobsca_open vdd vss inp inn vref vrefp clk gain5 out oo oa
 xbias vdd vss vbp bias
-xcore vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
+xcore vdd vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b core
 xclk vdd vss clk gain5 p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b clkgen
 
 * wires between the blocks, estimated at 0.1 fF/um from their lengths in the floor plan

@@ -132,16 +132,17 @@ def draw(library):
             box = switches[lane][0][1]
             kit.rect(core, MET2, x - LINE / 2, box[1], switch_dx + 0.5, box[3])
 
-    # vdd, both rows' rails to the OTA's rail
-    amplifier_vdd = amplifier["vdd"][0][1]
+    # vdd, both rows' rails joined by a column of their own. The OTA's rail stays apart as vdda,
+    # which the top level joins to vdd, so that a bench can step either supply alone.
     vdd_column = switch_right + 6.0
     for rail in ("vdd", "vdd_xp"):
         box = switches[rail][1][1]
         kit.rect(core, MET1, box[0], box[1], vdd_column + 0.3, box[3])
         kit.via_stack(core, MET1, MET2, vdd_column - 0.3, box[1], vdd_column + 0.3, box[3])
     low = switches["vdd_xp"][1][1][1]
-    kit.rect(core, MET2, vdd_column - 0.3, low, vdd_column + 0.3, amplifier_vdd[3])
-    kit.rect(core, MET2, vdd_column - 0.3, amplifier_vdd[1], amplifier_vdd[0] + 1.0, amplifier_vdd[3])
+    high = switches["vdd"][1][1][3]
+    vdd_pin = (vdd_column - 0.3, min(low, high), vdd_column + 0.3, max(low, high))
+    kit.rect(core, MET2, *vdd_pin)
 
     # vss, the xp shield down to the OTA's rail
     rail = amplifier["vss"][0][1]
@@ -153,7 +154,7 @@ def draw(library):
 
     # port labels, and labels that name x and xp in the extracted netlist
     ports = {
-        "vdd": amplifier["vdd"][0], "vss": array["vss"][0], "inp": switches["inp"][0],
+        "vdd": (MET2, vdd_pin), "vdda": amplifier["vdd"][0], "vss": array["vss"][0], "inp": switches["inp"][0],
         "inn": switches["inn"][0], "vref": switches["vref"][0], "vrefp": switches["vrefp"][0],
         "vbp": amplifier["vbp"][0], "out": switches["out"][0], "oo": amplifier["out"][0],
         "oa": switches["oa"][0], "x": switches["x"][0], "xp": switches["xp"][0],

@@ -84,6 +84,9 @@ def subcircuits(text):
     return found
 
 
+JOINED = {"vdda": "vdd"}
+
+
 def flatten(text, top="core"):
     """The kit devices and capacitors of one subcircuit, with the project's subcircuits expanded."""
     cells = subcircuits(text)
@@ -120,7 +123,8 @@ def flatten(text, top="core"):
             elif kind in "rlmdvie":
                 raise NetlistError(f"unexpected element in the core: {line}")
 
-    expand(top, "", {port: port for port in cells[top][0]})
+    # the top level joins the OTA's supply to vdd
+    expand(top, "", {port: JOINED.get(port, port) for port in cells[top][0]})
     return devices, wiring
 
 

@@ -48,6 +48,19 @@ def test_known_answer_notes():
     assert figures["x_botn_ff"] == pytest.approx(0.2)
 
 
+def test_known_answer_supply():
+    figures = x_coupling.measure(CASE.read_text())
+    # the OTA's supply and the switches' count together
+    assert figures["x_supply_ff"] == pytest.approx(19.28)
+    assert figures["xp_supply_ff"] == pytest.approx(13.47)
+    assert figures["supply_imbalance_ff"] == pytest.approx(5.81)
+
+
+def test_supply_imbalance_follows_xp():
+    text = CASE.read_text().replace("C21 xp vdda 13.47f", "C21 xp vdda 19.28f")
+    assert x_coupling.measure(text)["supply_imbalance_ff"] == pytest.approx(0.0)
+
+
 def test_xp_to_y_counts_in_full():
     text = CASE.read_text().replace("C13 y xp 0.05f", "C13 y xp 0.15f")
     figures = x_coupling.measure(text)

@@ -1,5 +1,5 @@
 * hand-made extracted core for the x_coupling tests: 10 Cin, 1 Cf, 10 Cin_n and 1 Cf_p units in halves of 5, known couplings
-.subckt core vdd vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b
+.subckt core vdd vdda vss inp inn vref vrefp vbp out oo oa p1 p1b p1e p1eb p2 p2b p1g p1gb p2g p2gb g5 g5b
 X0 x bot_a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X1 x bot_a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 X2 x bot_a sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -43,4 +43,7 @@ C16 bot_a xp 0.25f
 C17 xp
 + bot_b 50a
 C18 botn_b xp 30f
+C19 vdda x 19.08f
+C20 x vdd 0.2f
+C21 xp vdda 13.47f
 .ends core
