@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all setup demo sim tables layout layout-core layout-bias layout-clkgen floorplan crossings ripple-paths mode-window supply-step-sweep plots records datasheet pytest signoff test clean
+.PHONY: all setup demo sim tables layout layout-core layout-bias layout-clkgen floorplan crossings ripple-paths mode-window supply-step-sweep supply-step-paths plots records datasheet pytest signoff test clean
 
 all: tables layout
 
@@ -68,15 +68,20 @@ mode-window: layout
 
 # supply steps at the sampling edges, the full sweep of offsets, by hand on the extracted cells at
 # every corner; the decks are written by benches/step/sweep.py. Each holds 17 copies of the
-# amplifier and takes about 6.5 GB, so three run at once. Figures go to build/supply_step.log.
+# amplifier and takes about 6.5 GB, so three run at once. benches/step/report.py reads their logs
+# and writes doc/supply_step_table.rst and doc/supply_step.png.
 STEP_DECKS := sweep_1 sweep_2 sweep_3 sweep_4 sweep_5
 supply-step-sweep: layout
 	$(PYTHON) benches/step/sweep.py
-	@rm -f build/supply_step.log
 	@for deck in $(STEP_DECKS); do \
-	  signoff sim signoff/step/step.toml $$deck --corner $(RIPPLE_CORNERS) -j 3 --out build/supply_step/$$deck \
-	    | tee -a build/supply_step.log || exit 1; \
+	  signoff sim signoff/step/step.toml $$deck --corner $(RIPPLE_CORNERS) -j 3 --out build/supply_step/$$deck || exit 1; \
 	done
+	$(PYTHON) benches/step/report.py
+
+# the supply step's paths, each supply group and each group of vdda's wiring capacitors stepped
+# alone at the corner's worst offset across p1e, by hand on the extracted cells (7 GB a corner)
+supply-step-paths: layout
+	signoff sim signoff/step/step.toml paths --corner $(RIPPLE_CORNERS) -j 2 --out build/supply_step_paths
 
 # the datasheet's plots, by hand: extracted-core runs drawn into doc/*.png by doc/plots.py
 # Each signoff sim empties its bench's folder, so a bench's corners go in one call.

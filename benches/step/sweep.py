@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the supply-step decks: benches/step/sweep_N.sp, the full sweep of step offsets, and
-benches/supply_step.sp, the sign-off deck with the worst offsets that the sweep found at each corner.
+"""Writes benches/step/sweep_N.sp, the supply-step decks of the full sweep of step offsets.
 
 Each copy of the amplifier has the gain bench's sources, clock resistor and ADC load (ripple_copy)
 and sees one 50 mV step of its supply with a 5 ns edge, falling from vdd or rising to it, in the
@@ -29,16 +28,6 @@ P1E_OFFSETS_NS = [-30 + 2.5 * index for index in range(21)]
 ADC_OFFSETS_NS = [-300, -200, -100, -50, -30, -20, -15, -10, -7.5, -5, -2.5, 0, 2.5, 5, 7.5, 10]
 DIRECTIONS = ("fall", "rise")
 COPIES_PER_DECK = 15         # with the two quiet copies, about 6.5 GB a deck
-
-# The worst offset of each window and direction at each corner, from the last full sweep
-# (`make supply-step-sweep`, doc/supply_step.rst). The sign-off deck runs their union at every corner.
-WORST = {
-    "tt": {},
-    "ss_hot": {},
-    "ff_cold": {},
-    "ss_cold": {},
-    "ff_hot": {},
-}
 
 
 def tag(offset):
@@ -138,13 +127,6 @@ def sweep_copies():
     return copies
 
 
-def worst_copies():
-    chosen = {(window, direction, offset) for corner in WORST.values()
-              for (window, direction), offset in corner.items()}
-    order = {copy: index for index, copy in enumerate(sweep_copies())}
-    return sorted(chosen, key=order.__getitem__)
-
-
 def main():
     copies = sweep_copies()
     for old in HERE.glob("sweep_*.sp"):
@@ -153,10 +135,6 @@ def main():
         part = copies[first:first + COPIES_PER_DECK]
         (HERE / f"sweep_{number}.sp").write_text(
             deck(f"mobsca supply steps, full sweep part {number}: 50 mV steps of vdd at offsets across p1e and the ADC's edge", part))
-    worst = worst_copies()
-    if worst:
-        (HERE.parent / "supply_step.sp").write_text(
-            deck("mobsca supply steps: 50 mV steps of vdd at each corner's worst offsets across p1e and the ADC's edge", worst))
 
 
 if __name__ == "__main__":
