@@ -33,8 +33,11 @@ xm4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=8 ad=26.1 as=32.6 pd=
 xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=450 l=2 nf=45 ad=63.8 as=66.7 pd=453 ps=474
 
 * 15 units, stacked like the tail
-xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=144 pd=977 ps=1010
-xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=144 pd=977 ps=1010
+* xm7, the half on out, is half as long and 0.4 times as wide as xm8, so that out carries less
+* junction and gate overlap from the supply, whose steps it would pass to x in the autozero
+* phase. The stack keeps its ratio to the bias unit, and the shorter channel adds about 5 uA.
+xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=384 l=1 nf=24 ad=55.7 as=60.3 pd=391 ps=424
+xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=148 pd=977 ps=1042
 
 * Miller capacitor, about 11.9 pF of MIM, set by the noise budget
 * Six units of 30 um (the largest unit that the kit's generator draws) and one of 21.5 um.

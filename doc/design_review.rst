@@ -11,8 +11,11 @@ and 21 to 25 come from hand analysis of the plan on the model's small-signal net
 run. Cases 26 to 28 and 31 come from the review of the plan for the gain of five, a hand analysis
 of the plan against the design as built, and were fixed in the plan before the gain of five was
 built. Cases 29 and 30 come from the review of the plan to draw the bias and the clock
-generator, and were fixed in the plan before either was drawn. The last column names the bench,
-row or run that covers the case.
+generator, and were fixed in the plan before either was drawn. Cases 32 to 36 come from the
+review of the plan to harden the OTA, a hand analysis given the requirements, the plan and the
+design as built with its extracted netlist; their figures were measured again on the extracted
+cells when the sweep and the path split were built. The last column names the bench, row or run
+that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +288,56 @@ row or run that covers the case.
      - ``bias_ref`` (row ``bias_current``, the drawn bias's current against its schematic's at
        every corner, within 5 %). A scratch copy of the extracted bias with xm2's bodies moved to
        vdd read -25.1 % in the same deck at tt.
+   * - 32
+     - The plan offered half the supply as the OTA's input level. At ss_cold and 1.62 V the PMOS
+       pair's gate-source voltage is about 0.70 V to 0.75 V, so the tail would sit at 1.53 V to
+       1.56 V and its stack, which needs about 0.15 V, would go into triode. S_az and S_p, NMOS
+       beside x and xp, would have 0.81 V of gate drive against a threshold of about 0.75 V with
+       body effect, four times or more of their 350 ohm at ss_hot, which puts their pole under the
+       autozero crossover. A level that follows the supply also moves the autozero point by
+       180 mV over the supply range.
+     - high
+     - A raised level is bounded at ss_cold and 1.62 V by the tail's 0.15 V and by S_az and S_p at
+       or under 0.4 kohm (about 0.35 V to 0.65 V for the PMOS pair), comes from vref's own
+       generator and is shared out among the levers that lift d1. The OTA hardened keeps the
+       input level at vref, so nothing was spent of this window.
+     - ``ron_az`` at ss_hot and ss_cold (signoff/mobsca_schematic.toml); ``supply`` (row
+       ``supply_shift``) at every corner.
+   * - 33
+     - The supply step's path was split on the schematic, but the figure to fix is extracted
+       (11.6 mV at tt against 5.1 mV on the schematic). The extracted core has 149 fF from vdd to
+       oo, 169 fF to the tail, and 19.3 fF to x against 13.6 fF to xp. The core's single vdd pin
+       kept the split from being run on the extracted netlist.
+     - medium
+     - The OTA's supply has a core pin of its own, vdda, joined to vdd at the top level, and
+       ``benches/step/paths.py`` splits the step on the extracted cells by supply group and by
+       group of vdda's wiring capacitors (doc/supply_step.rst).
+     - ``supply_step_tt`` to ``supply_step_ff_hot``; ``x_coupling`` (row ``supply_coupling``, the
+       supply's capacitance to x against xp's, within 1 fF).
+   * - 34
+     - The ADC's switch opening at the end of the hold phase is a second sampling edge, which the
+       plan left out. On the extracted cells a step that overlaps it moves the held value by
+       3.0 mV at tt (-5 ns), and by 0.3 mV or less when it starts 10 ns to 300 ns before.
+     - medium
+     - The supply-step sweep also steps vdd from 300 ns before to 10 ns after the ADC's switch
+       opens and reads the value that the ADC's capacitor holds.
+     - ``supply_step_tt`` to ``supply_step_ff_hot``, which run each corner's worst offset at
+       this edge in both directions.
+   * - 35
+     - The plan named a filtered local supply and a cascode as ways to harden the OTA. The error
+       follows the edge's slope, so 1 mV needs a filter of about 65 ns, 0.65 nF of MOS capacitor
+       at 0.41 mA and 40 mV of drop, and those 40 mV come out of the 0.22 V that the output stage
+       has at 1.4 V and 1.62 V. A cascoded output source needs at least 0.27 V there.
+     - medium
+     - No filter and no cascode. The coupling is cut where it enters, and the gain is sought
+       from longer devices (doc/failures.rst, "OTA hardened").
+     - ``ota_gain`` (rows ``ota_a0`` and ``ota_a0_typ``); ``ripple`` (row ``ripple_ground`` at
+       ff_hot).
+   * - 36
+     - The step figures per corner came from one offset at the rise of clk, while p1e falls
+       3.4 ns to 8.2 ns after it. At ss_hot the ramp ended before p1e, so its 4.1 mV measured the
+       recovery: the sweep finds 11.1 mV there at +5 ns.
+     - low
+     - The sweep places its offsets 2.5 ns apart from 30 ns before the rise of clk to 20 ns after
+       it, across every corner's own p1e, and each corner's row runs its own worst offsets.
+     - ``make supply-step-sweep``; ``supply_step_tt`` to ``supply_step_ff_hot``.

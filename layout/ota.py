@@ -10,7 +10,8 @@ PAIR = dict(w=200, l=1, finger=10)                 # xm1, xm2
 MIRROR = dict(w=180, l=2, finger=22.5)             # xm3, xm4
 SECOND = dict(w=450, l=2, finger=10)               # xm6
 TAIL = dict(w=1600, l=2, finger=16, piece=50)      # xmt over xmu, fingers of one stacked piece
-SOURCE = dict(w=960, l=2, finger=16, piece=60)     # xm7 over xm8
+SOURCE = dict(w=960, l=2, finger=16, piece=30)     # xm8, in two pieces
+SOURCE_TOP = dict(w=384, l=1, finger=16)           # xm7, one piece beside them
 RZ_LENGTH = 7
 CC_UNITS = [30] * 6 + [21.5]
 
@@ -18,6 +19,7 @@ STACK_ROW = 2                            # stacked pieces in a row
 LEFT = 6.0                               # margin for the left pins
 RAIL = 2.5                               # supply rail height
 RISER = 1.0                              # met3 riser width
+XP_STRAP_LENGTH = 34.0                   # about 0.09 fF of xp to vdd per um
 
 
 def fingers(size, parts):
@@ -63,6 +65,11 @@ def row(cell, devices, x, y):
         kit.place(cell, device, origin, y)
         pieces.append(geometry(device, origin, y))
     return pieces
+
+
+def ring_width(device):
+    taps = kit.shapes(device, kit.TAP)
+    return max(b[2] for b in taps) - min(b[0] for b in taps)
 
 
 def span(pieces):
@@ -205,27 +212,46 @@ def pair_row(cell, library, y):
 def current_sources(cell, library, y_first, gap):
     """Stacked tail rows, then the second-stage source row on top."""
     rows = []
-    plan = [(TAIL, ("vdd", "mt", "tail", "mt"))] * (2 * fingers(TAIL, TAIL["piece"]) // STACK_ROW)
-    plan += [(SOURCE, ("vdd", "m7", "out", "m7"))] * (2 * fingers(SOURCE, SOURCE["piece"]) // STACK_ROW)
     y = y_first
-    for size, pattern in plan:
-        device = mos(library, "pfet_01v8", size, size["piece"])
+    height = TAIL["finger"] / 2
+    for _ in range(2 * fingers(TAIL, TAIL["piece"]) // STACK_ROW):
+        device = mos(library, "pfet_01v8", TAIL, TAIL["piece"])
         pieces = row(cell, [device] * STACK_ROW, LEFT, y)
-        join_strips(cell, pieces)
-        nets = [[pattern[index % 4] for index in range(len(p["stripes"]))] for p in pieces]
-        height = size["finger"] / 2
-        if pattern[2] == "tail":
-            tracks = dict(tail=(y - height + 0.5, y - 3.5), mt=(y - 1.8, y + 1.8), vdd=(y + 3.5, y + height - 0.5))
-        else:
-            tracks = dict(vdd=(y - height + 0.5, y - 3.5), m7=(y - 1.8, y + 1.8), out=(y + 3.5, y + height - 0.5))
+        nets = [[("vdd", "mt", "tail", "mt")[index % 4] for index in range(len(p["stripes"]))] for p in pieces]
+        tracks = dict(tail=(y - height + 0.5, y - 3.5), mt=(y - 1.8, y + 1.8), vdd=(y + 3.5, y + height - 0.5))
         for net, (y0, y1) in tracks.items():
             track(cell, pieces, nets, net, y0, y1)
-        pads = [p for piece in pieces for p in piece["top"]]
-        kit.rect(cell, MET1, 0, pads[0][1], pads[-1][2], pads[0][3])
-        rows.append((pieces, tracks, centre(pads[0])[1]))
+        rows.append(finish_row(cell, pieces, tracks))
         ring = pieces[0]["ring"]
         y += ring[3] - ring[1] + gap
+
+    # xm8 in two pieces and xm7 beside them, shorter and narrower, so that out carries less of the
+    # supply's junction and overlap. Narrow tracks, because each one crosses the out stripes, and
+    # vdd and m7 move with the OTA's supply.
+    # The row ends where the tail rows end, so that xm7 sits next to Cc.
+    lower = mos(library, "pfet_01v8", SOURCE, SOURCE["piece"])
+    upper = mos(library, "pfet_01v8", SOURCE_TOP, fingers(SOURCE_TOP, 1))
+    devices = [lower] * fingers(SOURCE, SOURCE["piece"]) + [upper]
+    width = sum(ring_width(device) for device in devices) - 0.17 * (len(devices) - 1)
+    pieces = row(cell, devices, span(rows[0][0])[1] - width, y)
+    nets = [alternate(len(p["stripes"]), "vdd", "m7") for p in pieces[:-1]]
+    nets.append(alternate(len(pieces[-1]["stripes"]), "m7", "out"))
+    tracks = dict(vdd=(y - 6.0, y - 5.0), m7=(y - 0.5, y + 0.5), out=(y + 4.75, y + 5.25))
+    track(cell, pieces[:-1], nets[:-1], "vdd", *tracks["vdd"])
+    track(cell, pieces, nets, "m7", *tracks["m7"])
+    track(cell, pieces[-1:], nets[-1:], "out", *tracks["out"])
+    rows.append(finish_row(cell, pieces, tracks))
     return rows
+
+
+def finish_row(cell, pieces, tracks):
+    """Ring strips and the vbp gate bar of a current-source row, and its entry in the row list."""
+    join_strips(cell, pieces)
+    pads = [p for piece in pieces for p in piece["top"]]
+    if len({(p[1], p[3]) for p in pads}) != 1:
+        raise ValueError("the gate pads of a current-source row are not level")
+    kit.rect(cell, MET1, 0, pads[0][1], pads[-1][2], pads[0][3])
+    return pieces, tracks, centre(pads[0])[1]
 
 
 # Miller capacitor and nulling resistor
@@ -304,6 +330,11 @@ def draw(library):
     half = kit.shapes(probe, NWELL)[0][3]
     y_pair = nmos[0]["ring"][3] + 4.0 + half
     pair, ptracks, gates = pair_row(cell, library, y_pair)
+
+    # xp trim: a vdd strap on the pair's lower ring beside xp's gate bar, which balances the two
+    # inputs' coupling to the supply within 0.1 fF (the outer pieces, x's, sit beside the dummies)
+    strip = side_strips(pair, "bottom")
+    kit.via_stack(cell, MET1, MET2, strip[0], strip[1], strip[0] + XP_STRAP_LENGTH, strip[3])
     pair_span = span(pair)
 
     # current sources above the pair, wells merged
@@ -317,10 +348,15 @@ def draw(library):
         kit.rect(cell, NWELL, x0, below[0]["ring"][3], x1, above[0]["ring"][1])
 
     # vdd straps between the wells and the rail on top
+    # The pair's strap starts in metal 1 and rises to metal 2 only near the tail row, because a
+    # metal 2 strap on the pair's ring ran beside x's gate bar and coupled it to vdd about 6 fF
+    # more than xp.
     straps = []
-    lower = ring_straps(cell, pair, "top")
+    pair_strip = side_strips(pair, "top")
+    tail_strip = side_strips(rows[0][0], "bottom")
+    kit.rect(cell, MET1, pair_span[0], pair_strip[1], pair_span[1], tail_strip[3])
     upper = ring_straps(cell, rows[0][0], "bottom")
-    straps.append((lower[0], upper[1], pair_span))
+    straps.append((tail_strip[1] - 1.0, upper[1], pair_span))
     for (below, _, _), (above, _, _) in zip(rows, rows[1:]):
         lower = ring_straps(cell, below, "top")
         upper = ring_straps(cell, above, "bottom")
@@ -331,11 +367,10 @@ def draw(library):
     x_right = span(rows[0][0])[1]
     vdd_rail = kit.rect(cell, MET2, 0, top[0], x_right, top[0] + RAIL)
     vss_rail = kit.rect(cell, MET2, 0, 0, rz_ring[2], RAIL)
-    out_strip = (vdd_rail[3] + 0.5, vdd_rail[3] + 2.5)
 
     # risers
-    # Places are 5 um apart. vdd takes the odd ones, out (above the top row) the even ones, and
-    # tail and mt, which run lower down, share the even ones between them.
+    # Places are 5 um apart. vdd takes the odd ones, and tail and mt, which run lower down, share
+    # the even ones between them.
     middle = (pair[1]["ring"][0] + 1.5, pair[4]["ring"][2] - 1.5)
     places = [x for x in range(int(LEFT) + 6, int(x_right) - 2, 5)]
     tail_places = [x for x in places[::2] if middle[0] < x < middle[1]]
@@ -343,12 +378,17 @@ def draw(library):
         riser(cell, x, [ptracks["tail"]] + [tracks["tail"] for _, tracks, _ in rows if "tail" in tracks])
     for x in [x for x in places[::2] if x not in tail_places[::2]][1::2]:
         riser(cell, x, [tracks["mt"] for _, tracks, _ in rows if "mt" in tracks])
+    # No vdd riser crosses xm7, whose out track would see it.
+    upper_ring = rows[-1][0][-1]["ring"]
+    lower_right = rows[-1][0][-2]["ring"][2]
     for x in places[1::2]:
-        landings = [(vdd_rail[1] + 0.4, vdd_rail[3] - 0.4)] + [tracks["vdd"] for _, tracks, _ in rows]
+        if upper_ring[0] - 1.0 < x < upper_ring[2] + 1.0:
+            continue
+        landings = [(vdd_rail[1] + 0.4, vdd_rail[3] - 0.4)] + [tracks["vdd"] for _, tracks, _ in rows[:-1]]
+        if span(rows[-1][0])[0] + 1.0 < x < lower_right - 1.0:
+            landings.append(rows[-1][1]["vdd"])
         landings += [(y0, y1) for y0, y1, (x0, x1) in straps if x0 + 1 < x < x1 - 1]
         riser(cell, x, landings)
-    for x in places[::2]:
-        riser(cell, x, [rows[-1][1]["out"], out_strip])
 
     # d1 and d2 down to the mirror
     mirror_pads = [p for piece in nmos[1:5] for p in piece["top"]]
@@ -361,21 +401,27 @@ def draw(library):
     for share in (0.45, 0.55):
         riser(cell, middle[0] + share * width, [ptracks["d2"], ntracks["b"]])
 
-    # Miller capacitor right of the rows
-    x_array = max(x_right, rz_ring[2]) + 3.0
+    # Miller capacitor right of the rows, clear of the source row's well
+    source_right = span(rows[-1][0])[1]
+    x_array = max(x_right, source_right, rz_ring[2]) + 3.0
     bus = (cz_end[1] + 0.3, cz_end[3] - 0.3)
     plates = miller(cell, library, x_array, bus)
     kit.via_stack(cell, MET1, MET4, *cz_end)
     kit.rect(cell, MET4, cz_end[0], bus[0], max(p["top"][0] + 10 for p in plates), bus[1])
 
-    # out from the second stage and along the top
+    # out from the second stage below and from the source row's end, each straight to Cc
+    # The source row's out track leaves past the ring rather than rising over the vdd rail, which
+    # put 33 fF of the OTA's supply on out.
     first = [p for p in plates if p["column"] == 0]
     y_out = max(nmos[0]["ring"][3], rz_ring[3]) + 2.0
     riser(cell, out_end - 0.6, [ntracks["a"], (y_out - 1.0, y_out + 1.0)])
     kit.rect(cell, MET3, out_end - 1.1, y_out - 1.0, first[0]["bottom"][0] + 1.0, y_out + 1.0)
-    kit.rect(cell, MET3, 0, out_strip[0], first[-1]["bottom"][0] + 1.0, out_strip[1])
+    out_track = rows[-1][1]["out"]
+    exit_x = source_right + 1.5
+    kit.rect(cell, MET2, source_right - 1.0, out_track[0], exit_x + 0.5, out_track[1])
     top_plate = first[-1]["bottom"]
-    kit.rect(cell, MET3, top_plate[0], min(top_plate[3] - 1.0, out_strip[0]), top_plate[0] + 1.0, out_strip[1])
+    out_pin = kit.rect(cell, MET3, exit_x - 0.5, top_plate[3] - 1.0, top_plate[0] + 1.0, out_track[1])
+    kit.via_stack(cell, MET2, MET3, exit_x - 0.5, out_track[0], exit_x + 0.5, out_track[1])
 
     # vbp down the left edge
     pad_rows = [y for _, _, y in rows]
@@ -388,7 +434,7 @@ def draw(library):
         vss=[(MET2, vss_rail)],
         vp=[gates["vp"]],
         vm=[gates["vm"]],
-        out=[(MET3, (0, out_strip[0], 1.0, out_strip[1]))],
+        out=[(MET3, out_pin)],
         vbp=[(MET3, vbp)],
     )
     return cell, pins

@@ -67,10 +67,10 @@ def plot(errors, path):
     figure, axes = plt.subplots(1, 2, figsize=(9, 4), dpi=100)
     for axis, (window, words, offsets) in zip(axes, WINDOWS):
         shown = [offset for offset in offsets if offset >= -30]
-        for corner in CORNERS:
+        for number, corner in enumerate(CORNERS):
             for direction, style in zip(sweep.DIRECTIONS, ("-", "--")):
                 values = [errors[(corner, sweep.copy_name(window, direction, offset))] for offset in shown]
-                axis.plot(shown, values, style, marker=".", label=f"{corner} {direction}")
+                axis.plot(shown, values, style, color=f"C{number}", marker=".", label=f"{corner} {direction}")
         axis.axhspan(-1, 1, color="0.9")
         axis.set_xlabel("step offset (ns)")
         axis.set_title(words, fontsize=9)
