@@ -39,8 +39,9 @@ xm6 out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=450 l=2 nf=45 ad=63.8 as=66.7 p
 xm7 out vbp m7 vdd sky130_fd_pr__pfet_01v8 w=384 l=1 nf=24 ad=55.7 as=60.3 pd=391 ps=424
 xm8 m7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=2 nf=60 ad=139 as=148 pd=977 ps=1042
 
-* Miller capacitor, about 11.9 pF of MIM, set by the noise budget
-* Six units of 30 um (the largest unit that the kit's generator draws) and one of 21.5 um.
+* Miller capacitor, about 11.4 pF of MIM, set by the noise budget
+* Six units of 30 um (the largest unit that the kit's generator draws) and one of 15 um. With the
+* trimmed xm7 the seventh unit at 21.5 um left the hold phase settled to only -0.052 % at ss_hot.
 * 10.9 pF left too little margin in the autozero loop at ff_cold, and 12.8 pF cost 0.2 % of
 * settling at ss_hot. Rz (l=7), the tail and the second stage were swept on the extracted core
 * for 63 deg in that loop with the hold phase settled to 0.045 % at every corner.
@@ -51,6 +52,6 @@ xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 cz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc7 cz out sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcc7 cz out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends ota

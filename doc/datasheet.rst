@@ -212,8 +212,9 @@ side by side with the gain bench's sources, clock and ADC load, one quiet and th
 0.5625, 1.5625 and 3.0625 MHz. Each frequency lies 62.5 kHz above a multiple of the 500 kHz
 sample rate, so eight hold phases see the ripple at eight phases 45 degrees apart, and the table
 gives the largest difference of out from the quiet copy over those eight phases, 50 mV in, on the
-extracted layouts (``ripple_ground``, ``ripple_supply``; rows ripple_ground and ripple_supply, at
-most 1 mV). In the supply benches the clock and the ADC switch come from the quiet supply.
+extracted layouts (bench ``ripple``, which runs every copy beside one quiet copy; rows
+ripple_ground and ripple_supply, at most 1 mV). In the supply copies the clock and the ADC switch
+come from the quiet supply.
 
 .. include:: ripple_table.rst
 
@@ -222,6 +223,24 @@ two networks (row cm_step, within 0.5 mV as the mean and three sigma of 20 misma
 tt). Without the balanced input, 10 mV pp of ground ripple at 0.75 MHz moved the output by 71 mV,
 and 50 mV pp of supply ripple at 2.3 MHz by 8.1 mV. The design note on converter ripple gives the
 charge equations of the balanced input and the supply's ripple path by path.
+
+Supply steps
+~~~~~~~~~~~~
+
+A step of the supply is worse than sine ripple of the same size when its edge meets one of the
+two sampling edges: the fall of p1e, which freezes x and xp, or the opening of the ADC's switch,
+which freezes out. The plot gives the output error of a 50 mV step of vdd with a 5 ns edge against
+the offset of the edge's start, on the extracted cells with the gain bench's sources and ADC load
+(``make supply-step-sweep``). Away from both edges the error is a few tenths of a millivolt. Each
+corner's sign-off row (supply_step_tt to supply_step_ff_hot, at most 1 mV) runs that corner's
+four worst offsets, and each is still missed by about a factor of two (see Open items). A converter
+that is synchronised to clk should keep its edges out of the 15 ns before and after the rise of
+clk and of the 10 ns before the ADC's switch opens; the design note on supply steps gives the
+sweep at every corner, the paths and what was changed.
+
+.. include:: supply_step_table.rst
+
+.. image:: supply_step.png
 
 Noise
 -----
@@ -444,6 +463,8 @@ How the figures were made
      - ``make ripple-paths``
    * - the window of a change of gain5, extracted
      - ``make mode-window``
+   * - supply steps at every offset, and their paths, extracted
+     - ``make supply-step-sweep``, ``make supply-step-paths``
    * - each cell's DRC, LVS, extraction, area and own row
      - ``signoff run signoff/core.toml``, ``signoff/bias.toml`` and ``signoff/clkgen.toml``
    * - layout pictures, floor plan and wire lengths

@@ -515,3 +515,97 @@ rows started off the 5 nm grid, so snapping each edge on its own made some cuts 
 some gaps too narrow (licon.2, mcon.2 in both DRC decks). Each row's start is snapped first. LVS
 also refused the schematic's estimated wire loads, which are ideal capacitors with nothing drawn
 for them. They were removed once the cell was drawn, as the extracted netlist carries the wiring.
+
+OTA hardened
+------------
+
+The OTA was to be improved on four targets together: supply steps within 1 mV at both sampling
+edges, 800 uV of noise at 125 C, 74 dB of gain at every corner (80 dB at tt) over outputs of
+0.3 V to 1.4 V at 1.62 V, and 0.2 % of gain error at tt. Only the supply step moved far, and each
+target is still missed. Three attempts are recorded for each, with what limits it.
+
+Supply step (extracted cells, 50 mV with a 5 ns edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst error
+   * - first drawing
+     - as built for the bias and clkgen drawing
+     - 11.6 mV at tt (+2.5 ns), 13.4 mV at ss_cold; 3.0 mV at the ADC's edge
+   * - 1
+     - oo's out track and risers routed clear of vdd (vdda to oo 149 fF down to a few fF)
+     - 7.4 mV at tt (``paths``, +2.5 ns)
+   * - 2, built
+     - as 1, and xm7 trimmed to 384/1 in 24 fingers beside xm8's two pieces
+     - 2.2 mV at tt, 2.7 mV at ff_hot across p1e; about 1 mV at the ADC's edge
+   * - 3
+     - as 2, and the tail's lower half xmt trimmed to 640/1 the same way
+     - 3.1 mV at tt across p1e (``sweep_1``), so the tail was left as it was
+
+The error is the disturbance of oo while the edge lasts, which the OTA's output impedance (about
+1/gm of the second stage) turns into a voltage and S_az hands to x. Attempt 2 removed the wiring
+and most of the output source's junction in vdda's well. Of the 2.1 mV left at tt and +2.5 ns,
+the OTA's devices with their wiring quiet give 1.4 mV and the bias 0.3 mV (``paths``,
+doc/supply_step.rst). A further factor of two needs more gm in the second stage,
+which the power row (0.86 mW against 0.9 mW at tt) doesn't allow, or a second stage whose load
+does not sit in the supply's well.
+
+Noise, gain and gain error, from scratch runs of the main configuration's benches with the first
+drawing's output source (xm7 and xm8 both 960/2), the whole circuit at every corner and the noise
+at 125 C. Attempts A and B are schematic, and attempt C was drawn (``signoff/core.toml`` at
+SIGNOFF PASS) and run on the extracted cells. Figures are the worst corner unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change against the first drawing
+     - OTA gain, ff_hot and tt
+     - Noise, ff_cold
+     - Gain error, tt
+     - Autozero margin
+   * - first drawing
+     -
+     - 57.4 dB, 67.8 dB
+     - 1025 uV (1064 extracted)
+     - -0.263 % (-0.299 extracted)
+     - 66.0 deg (64.2 extracted)
+   * - A, gain first
+     - pair 360/1.2, mirror 360/4, second stage 290/1.25, output source 1536/3 in both halves,
+       Cc of seven 30 um units
+     - 60.6 dB, 70.9 dB
+     - 1004 uV
+     - -0.225 %
+     - 66.0 deg
+   * - B, noise first
+     - pair 300/1, mirror 315/3.5, second stage 290/1.25, Rz l = 6, Cc of seven 30 um units
+     - 58.5 dB, 68.9 dB
+     - 920 uV
+     - -0.256 %
+     - 66.3 deg
+   * - C, balanced, extracted
+     - pair 340/1.1, mirror 315/3.5, second stage 290/1.25, Rz l = 6.5, Cc of seven 30 um units
+     - 59.2 dB, 69.5 dB
+     - 992 uV
+     - -0.292 %
+     - 65.1 deg
+
+Attempt A could not be drawn: the size table of layout/ota.py draws the output source in one
+row of 16 um fingers, and at l = 3 it either split into two rows, whose out track only the top row
+reached (LVS failed), or widened the core from 648 um to 951 um. At 1.4 V out and 1.62 V the
+output source has 0.22 V, of which xm8 takes about 57 mV at ff_hot, so xm7 sits 21 mV over its
+vdsat with gm/gds of about 12, and the second stage falls from about 40 dB at 0.9 V to 23 dB
+there. 74 dB at ff_hot needs about six times that output resistance, and every longer device that
+adds gain (mirror, pair, second stage) lowers a pole of the autozero loop at ff_cold. The mirror
+gives about 41 % of the autozero phase's noise power, and its gm is pinned by the pair's headroom
+at ff_hot, about 0.19 V; Cc is held by the hold phase's settling at ss_hot, and the switches,
+sources and S_p make a floor of about 365 uV. The gain error is 1/(A beta) with beta about 0.083,
+and 0.2 % extracted needs about 4 dB more mid-range gain than attempt A has.
+
+The built design keeps the first drawing's first stage, second stage, Rz and Cc with the supply
+step's attempt 2. Attempt C holds every row on the extracted cells with the first drawing's output
+source, but its smaller second stage pulls against the supply step, which needs the second
+stage's gm, and the two were not run together in the time this step had.

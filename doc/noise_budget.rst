@@ -113,9 +113,55 @@ network with 30:3.
 The flicker terms (the .1overf parts) are each 0.1 % of the autozero phase's power or less in
 this band, so they are left in "the rest". The limit is 1200 uV, and we keep 10 % margin, that is
 at most 1080 uV, at every corner on the extracted layouts (row noise_margin). The extracted run
-gives 1064 uV at the same corner (``noise`` in ``signoff/mobsca.toml``). The stretch goal
+gave 1064 uV at the same corner (``noise`` in ``signoff/mobsca.toml``). The stretch goal
 of 800 uV would need about 40 % less noise power, most of it from the mirror and the second stage.
-No attempt at it was made in this step, and it stays open.
+
+The table above is the first drawing's OTA. The OTA hardened against supply steps has the same
+first stage, second stage and Cc, and a shorter, narrower upper half of the output source (xm7,
+384/1). The model bench splits the transistor estimate into the same phases by group, and at
+ff_cold and 125 C on the extracted cells (``make datasheet``, build/datasheet/model_125) it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Autozero phase (uV)
+     - Hold phase (uV)
+   * - first stage (pair, mirror and tail)
+     - 789
+     - 212
+   * - second stage (xm6, xm7, xm8)
+     - 462
+     - 124
+   * - nulling resistor
+     - 264
+     - 51
+   * - S_p and its resistor
+     - 228
+     - 0
+   * - x-side switches and sources
+     - 222
+     - 41
+   * - inn source
+     - 179
+     - 26
+   * - vref source
+     - 102
+     - 3
+   * - the rest
+     - 28
+     - 24
+   * - phase total
+     - 1024
+     - 257
+
+That is 1056 uV in all, and the schematic gives 1017 uV (``noise`` at ff_cold and 125 C in
+``make datasheet``'s schematic run). Three attempts at the stretch goal on the first drawing's
+output source are in the design failures ("OTA hardened"). The drawn one (attempt C) gave 992 uV
+on the extracted cells. A smaller and shorter second stage with a shorter Rz reached 820 uV to
+880 uV on the schematic, but it put the gain error at tt past 0.3 % or the hold phase's settling
+past its row, and it gives up the second stage's gm, which the supply step needs, so the stretch
+goal stays open.
 
 The model
 ---------

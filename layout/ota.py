@@ -13,7 +13,7 @@ TAIL = dict(w=1600, l=2, finger=16, piece=50)      # xmt over xmu, fingers of on
 SOURCE = dict(w=960, l=2, finger=16, piece=30)     # xm8, in two pieces
 SOURCE_TOP = dict(w=384, l=1, finger=16)           # xm7, one piece beside them
 RZ_LENGTH = 7
-CC_UNITS = [30] * 6 + [21.5]
+CC_UNITS = [30] * 6 + [15]
 
 STACK_ROW = 2                            # stacked pieces in a row
 LEFT = 6.0                               # margin for the left pins

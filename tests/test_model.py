@@ -538,8 +538,9 @@ def test_model_noise_of_the_case(data):
     total, terms = mobsca.noise(params(data))
     assert total == pytest.approx(math.sqrt(sum(terms.values())) * 1e6)
     assert set(terms) >= {"autozero second stage", "autozero first stage", "autozero rz", "hold first stage"}
-    # the second stage's autozero term is a large share, as the transistor estimate shows
-    assert terms["autozero second stage"] > 0.2 * sum(terms.values())
+    # the second stage's autozero term is about a fifth of the whole, as in the transistor
+    # estimate of the same run (18 %)
+    assert 0.15 * sum(terms.values()) < terms["autozero second stage"] < 0.25 * sum(terms.values())
     assert 500 < total < 1200
 
 

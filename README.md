@@ -192,13 +192,13 @@ connected. An ADC switch that opens 20 ns after the fall holds 10 mV to 18 mV to
 
 | Block | File | Content |
 |---|---|---|
-| ota | cells/ota.spice | LVT PMOS pair with a low-density LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources, 11.9 pF Miller capacitor with a poly nulling resistor |
+| ota | cells/ota.spice | LVT PMOS pair with a low-density LVT NMOS mirror, NMOS common-source second stage, stacked PMOS current sources (the output source's half on out short and narrow, for supply steps), 11.9 pF Miller capacitor with a poly nulling resistor |
 | swnet | cells/swnet.spice | transmission gates S1 to S4 (S1 and S2 one per half of Cin, half B's on the gated phases), S5 as a T with its middle held at vref in the autozero phase, the NMOS autozero switch S_az with a three-quarter-size dummy on x, itself a T whose middle is held at vref in the hold phase, the pull-downs S6 of half B, and on xp a copy of S1 for each half (half B's on in the gain of ten only) and S_p, a copy of the S_az T behind the poly resistor xrp |
 | caparray | cells/caparray.spice | cap_mim_m3_1 units of 200 fF: Cin = 20 + 20 (halves A and B) and Cf = 4 on x, Cin_n = 20 + 20 and Cf_p = 4 on xp |
-| core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo), the switch side (oa) and S_p's reference side (vrefp) as separate ports |
+| core | cells/core.spice | ota, swnet and caparray, drawn as one cell, with the OTA output (oo), the switch side (oa), S_p's reference side (vrefp) and the OTA's supply (vdda) as separate ports |
 | bias | cells/bias.spice | beta-multiplier reference of one diode unit with a poly resistor, and a start-up that turns itself off |
 | clkgen | cells/clkgen.spice | cross-coupled NOR non-overlap generator with delay chains and drivers, the gain5 buffer, and half B's phases gated by NAND gates |
-| mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen with estimated loads on the wires between them: mobsca_open with oo, oa and vrefp apart for the loop and noise benches, and mobsca with them joined |
+| mobsca | cells/mobsca.spice | the top level joining core, bias and clkgen with estimated loads on the wires between them, and vdda to vdd: mobsca_open with oo, oa and vrefp apart for the loop and noise benches, and mobsca with them joined |
 
 Devices were sized from gm/ID and inverter delay tables that tables/ builds with ngspice sweeps of
 the kit's devices at the four first corners (`make tables`). tables/summary.csv is a small extract
@@ -217,6 +217,10 @@ y plate. Within each quadrant three columns belong to half A and three to half B
 and both quadrants of a network use the same columns, so each half's centroid is at the centre
 too. The input pair and the mirror are drawn ABBA with dummy fingers. x and xp each run alone on
 metal 4, over a vss shield, from the array through the switch network to the OTA's inputs.
+The OTA's supply rail is the core's pin vdda, apart from the switch network's vdd. The output
+source's out track covers its upper half alone and leaves the row straight to Cc, clear of every
+vdd wire, and a short vdd strap beside xp's gate bar balances x's and xp's coupling to the
+supplies, so that a supply step reaches the sample as little as it can (doc/supply_step.rst).
 
 ![drawn core](doc/core_layout.png)
 
@@ -264,8 +268,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner, and `make crossings` runs the
 shortest benches at the crossings outside the sign-off corners (doc/crossings.rst).
-`make ripple-paths` runs the supply-ripple path bench on the schematic (doc/ripple.rst), and
-`make mode-window` the sweep of a gain5 change across the autozero phase (datasheet, Gain of five). `make plots`
+`make ripple-paths` runs the supply-ripple path bench on the schematic (doc/ripple.rst),
+`make mode-window` the sweep of a gain5 change across the autozero phase (datasheet, Gain of five),
+and `make supply-step-sweep` and `make supply-step-paths` the supply step's sweep of offsets and
+its paths on the extracted cells (doc/supply_step.rst). `make plots`
 (after `make layout`), `make records` and `make datasheet` (after `make signoff`) write the
 datasheet's plots and generated tables. The benches are in benches/, each a plain ngspice deck
 that prints "name = number" lines, except three scripts: x_coupling, which reads the extracted
@@ -283,7 +289,8 @@ Seven planted faults check that the checks catch a slip, each a patch in tests/c
 | p1e_open | p1e's driver output drawn without its via to the pin | lvs (signoff/clkgen.toml) |
 
 The design notes are in doc/: datasheet.rst is the datasheet, ripple.rst the converter-ripple
-note (the balanced input's charge equations and the supply's ripple path by path),
+note (the balanced input's charge equations and the supply's ripple path by path), supply_step.rst
+the supply steps at the two sampling edges,
 design_review.rst the faults found in the plan, in the first cut and in the drawn core with the
 runs that cover them, noise_budget.rst the noise budget, crossings.rst the crossing runs, and
 failures.rst the design failures met on the way.
