@@ -118,11 +118,13 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a SIGNOFF FAIL stops the run
+# Seven at a time, because five copies of the ripple benches beside the supply-step bench on every
+# core took more than the machine's 23 GB and ngspice was killed.
 signoff: layout
 	$(MAKE) -j8 tables
 	@for config in signoff/mobsca.toml $(filter-out signoff/mobsca.toml signoff/mobsca.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j 7 || exit 1; \
 	done
 
 test: setup pytest signoff

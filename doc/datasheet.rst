@@ -212,9 +212,8 @@ side by side with the gain bench's sources, clock and ADC load, one quiet and th
 0.5625, 1.5625 and 3.0625 MHz. Each frequency lies 62.5 kHz above a multiple of the 500 kHz
 sample rate, so eight hold phases see the ripple at eight phases 45 degrees apart, and the table
 gives the largest difference of out from the quiet copy over those eight phases, 50 mV in, on the
-extracted layouts (bench ``ripple``, which runs every copy beside one quiet copy; rows
-ripple_ground and ripple_supply, at most 1 mV). In the supply copies the clock and the ADC switch
-come from the quiet supply.
+extracted layouts (``ripple_ground``, ``ripple_supply``; rows ripple_ground and ripple_supply, at
+most 1 mV). In the supply benches the clock and the ADC switch come from the quiet supply.
 
 .. include:: ripple_table.rst
 

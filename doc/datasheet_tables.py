@@ -50,8 +50,7 @@ FIVE_ROWS = [
     ("clock_lead_gated", "lead of p1e over p1g", "at least 1 ns", "{:.2f} ns", "clock_lead"),
 ]
 
-# the ripple bench's figure prefixes and the tags of their copies, by frequency in MHz
-RIPPLE_BENCH = "ripple"
+# ripple benches: figure prefix and the tags of their copies, by frequency in MHz
 RIPPLE = [("ripple_ground", "ground, 10 mV pp on inp and inn"), ("ripple_supply", "supply, 50 mV pp on vdd")]
 RIPPLE_TAGS = [("0p5625", "0.5625 MHz"), ("1p5625", "1.5625 MHz"), ("3p0625", "3.0625 MHz")]
 
@@ -240,11 +239,11 @@ def ripple_table(folder):
              "",
              "   * - Ripple", "     - Frequency"]
     lines += [f"     - {corner}" for corner in CORNERS]
-    logs = {corner: printed(folder / RIPPLE_BENCH / corner / "run.log") for corner in CORNERS}
-    for prefix, words in RIPPLE:
+    for bench, words in RIPPLE:
+        logs = {corner: printed(folder / bench / corner / "run.log") for corner in CORNERS}
         for index, (tag, frequency) in enumerate(RIPPLE_TAGS):
             lines += [f"   * - {words if index == 0 else ''}", f"     - {frequency}"]
-            lines += [f"     - {logs[corner][f'{prefix}_mv_{tag}']:.2f}" for corner in CORNERS]
+            lines += [f"     - {logs[corner][f'{bench}_mv_{tag}']:.2f}" for corner in CORNERS]
     return lines
 
 

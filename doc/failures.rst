@@ -545,6 +545,11 @@ Supply step (extracted cells, 50 mV with a 5 ns edge):
      - as 2, and the tail's lower half xmt trimmed to 640/1 the same way
      - 3.1 mV at tt across p1e (``sweep_1``), so the tail was left as it was
 
+With the trimmed xm7, the hold phase at ss_hot settled only to -0.052 % against the 0.05 % row
+(sign-off run of the main configuration), and the seventh Cc unit was cut from 21.5 um to 15 um
+(about 11.4 pF in all). That gives -0.036 % there, 65.1 deg in the autozero loop at ff_cold and
+1067 uV of noise at ff_cold and 125 C, inside the 1080 uV margin row.
+
 The error is the disturbance of oo while the edge lasts, which the OTA's output impedance (about
 1/gm of the second stage) turns into a voltage and S_az hands to x. Attempt 2 removed the wiring
 and most of the output source's junction in vdda's well. Of the 2.1 mV left at tt and +2.5 ns,

@@ -25,10 +25,44 @@ with its edge starting at an offset from one of the two instants:
   the edge. The value that the ADC's capacitor holds is read 100 ns after the switch opened.
 
 ``benches/step/report.py`` reads the runs and writes the table below and ``doc/supply_step.png``.
+The table and the plot are the sweep of the first drawing's OTA at every corner, before it was
+hardened. The error peaks where the edge overlaps each corner's own fall of p1e (0 ns to +5 ns)
+and just before the ADC's switch opens (-5 ns to -2.5 ns), and away from both it is a few tenths
+of a millivolt.
 
 .. include:: supply_step_table.rst
 
 .. image:: supply_step.png
+
+The sweep of the hardened OTA (with the seventh Cc unit still at 21.5 um) was complete at tt, and
+14 of its 25 decks at the other corners finished; the other 11 were killed for memory while other
+runs shared the machine, so that sweep must be run again with ``make supply-step-sweep``. Its
+error is no longer one peak: at tt it reaches +2.16 mV at -7.5 ns and -2.22 mV at -10 ns (rising)
+across p1e, about +2 mV again at +2.5 ns, and -1.07 mV at -2.5 ns at the ADC's edge. The sign-off
+rows run the worst offsets that those decks found, and on the built design (Cc's seventh unit at
+15 um) they read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offsets: p1e fall, p1e rise, ADC fall, ADC rise
+     - Worst error
+   * - tt
+     - -7.5, -10, -2.5, -2.5 ns
+     - see the datasheet's results
+   * - ss_hot
+     - +5, -7.5, -5, -5 ns
+     -
+   * - ff_cold
+     - +2.5, +2.5, -2.5, -2.5 ns
+     -
+   * - ss_cold
+     - +5, +5, -5, -5 ns
+     -
+   * - ff_hot
+     - 0, 0, -2.5, -2.5 ns
+     -
 
 The sign-off rows ``supply_step_tt`` to ``supply_step_ff_hot`` run ``benches/supply_step.sp``
 with each corner's four worst offsets (p1e and ADC edge, falling and rising), which keeps the
@@ -90,7 +124,11 @@ extracted core. Figures at tt and +2.5 ns, in mV:
      - 2.02
 
 The switches and the clock generator carry almost nothing. The step reaches the output through
-oo. Its edge drives current into oo through every capacitance from the OTA's supply, and at these
+oo. Note that the bench moves only vdda's own capacitors: oo also had 115 fF to vbp and 110 fF to
+m7 in the first drawing, which follow the supply too, so the row "OTA's devices alone" still
+carries that wiring. A scratch copy of the extracted core with 5 pF more from vbp to vdda read the
+same 11.6 mV, so holding vbp harder to the supply does not help, and removing one 0.96 pF unit of
+Cc changed nothing either. Its edge drives current into oo through every capacitance from the OTA's supply, and at these
 frequencies the OTA's output impedance is about 1/gm of the second stage, so oo moves by a fraction
 of a millivolt for as long as the edge lasts. In the autozero phase S_az passes that to x, and
 p1e freezes it there, where the output sees it about twelve times larger (C_x/Cf). In the hold
@@ -113,10 +151,21 @@ at tt in the first drawing). The strap now starts in metal 1 and rises only near
 a short vdd strap beside xp's gate bar makes up the rest: 16.68 fF against 16.59 fF in the
 extracted core (row ``supply_coupling``).
 
+With oo cleaned, a second path shows: the tail, with about 500 fF of wiring to vdda, vbp and mt
+and xmt's own drain, kicks x and xp alike through the pair's gates. x recovers quickly through
+S_az and the OTA, but xp only through S_p and xrp (about 1.5 kohm, some 8 ns with C_xp), so the
+common kick becomes a difference for steps that end 5 ns to 15 ns before p1e, and near p1e it
+partly cancels the oo path. That is why the hardened OTA's error has two peaks, and why trimming
+xmt as well (attempt 3 in the design failures) made the peak at +2.5 ns larger (3.1 mV at tt). In a
+scratch copy of attempt 3's extracted netlist, xrp at l = 5 instead of 1.6 brought the worst case
+at tt to 1.55 mV. xrp sets the balanced input's common-mode path, which the ripple rows depend on,
+so that change needs a review of its own and was not built.
+
 What is left
 ------------
 
-The trimmed output source leaves about 2 mV at the worst offsets (table above), twice the limit,
-and the ADC edge's window about 1 mV. The attempts and what limits them are in the design failures
+The trimmed output source leaves about 2 mV at the worst offsets, twice the limit, and the ADC
+edge's window about 1 mV. The 2.5 ns grid can miss the top of a peak: a finer scratch sweep of the
+hardened OTA at tt found 2.45 mV at +3.75 ns and -1.96 mV at -1.25 ns. The attempts and what limits them are in the design failures
 (doc/failures.rst, "OTA hardened"). The trim cost the OTA's gain at the top of the range: xm7 at
 l = 1 has less output resistance than at l = 2.

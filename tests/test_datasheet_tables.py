@@ -56,14 +56,14 @@ def test_missing_figure_names_the_run(tmp_path):
 
 
 def ripple_logs(tmp_path, skip=None):
-    for index, corner in enumerate(datasheet_tables.CORNERS):
-        folder = tmp_path / "ripple" / corner
-        folder.mkdir(parents=True)
-        lines = [f"{prefix}_mv_{tag} = {0.1 * (index + 1) + 0.01 * number:.3f}"
-                 for prefix in ("ripple_ground", "ripple_supply")
-                 for number, (tag, _) in enumerate(datasheet_tables.RIPPLE_TAGS)
-                 if (prefix, corner, tag) != skip]
-        (folder / "run.log").write_text("quiet = 0.85\n" + "\n".join(lines) + "\n")
+    for bench in ("ripple_ground", "ripple_supply"):
+        for index, corner in enumerate(datasheet_tables.CORNERS):
+            folder = tmp_path / bench / corner
+            folder.mkdir(parents=True)
+            lines = [f"{bench}_mv_{tag} = {0.1 * (index + 1) + 0.01 * number:.3f}"
+                     for number, (tag, _) in enumerate(datasheet_tables.RIPPLE_TAGS)
+                     if (bench, corner, tag) != skip]
+            (folder / "run.log").write_text("quiet = 0.85\n" + "\n".join(lines) + "\n")
     return tmp_path
 
 

@@ -84,12 +84,13 @@ def plot(errors, path):
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "supply_step"
+    label = sys.argv[2] if len(sys.argv) > 2 else None
     try:
         errors = read(folder)
     except (OSError, SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    source = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    source = label or (folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)
     (ROOT / "doc" / "supply_step_table.rst").write_text("\n".join(table(errors, source)) + "\n")
     plot(errors, ROOT / "doc" / "supply_step.png")
     for corner in CORNERS:
