@@ -196,11 +196,11 @@ doc/datasheet_tables.py from those runs.
 
 .. include:: results_table.rst
 
-The stretch goals are 0.3 % of gain error at tt, which is met only just (-0.299 %, extracted), and
-800 uV of noise, which is missed (see Open items). Of the 0.011 % that the gain error at tt moved
-when bias and clkgen were drawn, the drawn clock generator takes 0.005 %: with its schematic and
-the same wire loads it reads -0.294 % (``gain`` at tt with ``-D clkgen_layout=``), and the rest
-came with the floor plan's wire loads and the drawn bias.
+The stretch goals are 0.3 % of gain error at tt, missed at -0.32 % (extracted) since the output
+source was trimmed for supply steps, and 800 uV of noise, also missed (see Open items). The
+extracted column comes from ``.ci/run`` on a clean clone of be5d377. The schematic column and the
+model at 125 C come from ``make datasheet`` at 1953e85, whose OTA has its seventh Cc unit at
+21.5 um instead of the built 15 um (about 0.5 pF more).
 
 Converter ripple
 ----------------

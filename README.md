@@ -56,20 +56,23 @@ clock phase, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| gain error, typical | within 0.5 % | -0.26 % | -0.30 % |
-| gain error, every corner | within 1 % | -0.38 % (ff_hot) | -0.41 % (ff_hot) |
-| output noise at 125 C | at most 1200 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
+| gain error, typical | within 0.5 % | -0.29 % | -0.32 % |
+| gain error, every corner | within 1 % | -0.46 % (ff_hot) | -0.51 % (ff_hot) |
+| output noise at 125 C | at most 1200 uV | 1017 uV (ff_cold) | 1067 uV (ff_cold) |
 | input-referred offset, mean and 3 sigma of 20 samples | within 2 mV | -0.06 mV (tt) | 0.05 mV (ss_cold) |
-| phase margin, hold loop | at least 60 deg | 91.3 deg (ss_cold) | 90.9 deg (ss_cold) |
-| phase margin, autozero loop | at least 60 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
+| phase margin, hold loop | at least 60 deg | 91.5 deg (ss_cold) | 91.1 deg (ss_cold) |
+| phase margin, autozero loop | at least 60 deg | 67.9 deg (ff_cold) | 65.1 deg (ff_cold) |
 | output shift, 1.62 V to 1.98 V, at -40 C and 125 C | within 2 mV | -0.28 mV (ff_cold, -40 C) | -0.33 mV (tt, -40 C) |
-| supply power | at most 1 mW | 0.86 mW (tt) | 0.86 mW (tt) |
+| supply power | at most 1 mW | 0.87 mW (tt) | 0.87 mW (tt) |
 | bias start-up, ramps of 100 ns, 10 us and 1 ms | 0.95 to 1.05 | 0.99998 to 1.00006 | 0.99998 to 1.00014 |
-| model noise against transistors | within 20 % | 3.5 % (ss_cold) | -7.5 % (ff_hot) |
+| model noise against transistors | within 20 % | -2.9 % (ff_hot) | -7.9 % (ff_hot) |
 
 The model row compares the model's output noise with the transistor estimate at each corner's own
 temperature (doc/datasheet.rst gives every corner and each term). The stretch goals are 0.3 % of
-gain error (met, only just: -0.299 % at tt extracted) and 800 uV of noise (missed). Each drawn
+gain error (missed: -0.32 % at tt extracted, after the output source was trimmed for supply
+steps) and 800 uV of noise (missed). The schematic column comes from the hardened OTA with its
+seventh Cc unit still at 21.5 um (`make datasheet` at 1953e85), 0.5 pF more than the built 15 um
+unit, which the extracted column has. Each drawn
 cell has its own configuration, which checks its DRC (KLayout and Magic), LVS and extraction and
 holds one row on the cell alone, extracted:
 
@@ -88,25 +91,28 @@ the converter ripple:
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| ground ripple, 10 mV pp on both inputs, 0.56 to 3.06 MHz | at most 1 mV | 0.67 mV (ff_hot) | 0.63 mV (ff_hot) |
-| supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.86 mV (ff_hot) | 0.49 mV (ss_cold) |
-| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.090 mV (tt) | 0.060 mV (tt) |
+| ground ripple, 10 mV pp on both inputs, 0.56 to 3.06 MHz | at most 1 mV | 0.68 mV (ff_hot) | 0.59 mV (ff_hot) |
+| supply ripple, 50 mV pp on vdd, 0.56 to 3.06 MHz | at most 1 mV | 0.87 mV (ff_hot) | 0.81 mV (ff_hot) |
+| common-mode step of 10 mV, mean and 3 sigma of 20 samples | within 0.5 mV | 0.079 mV (tt) | -0.081 mV (tt) |
 | sampling instant, rise of clk to the fall of p1e | 2 ns to 15 ns | 2.9 ns to 7.0 ns | 3.4 ns to 8.2 ns |
-| output noise at 125 C, 10 % margin | at most 1080 uV | 1025 uV (ff_cold) | 1064 uV (ff_cold) |
-| phase margin, autozero loop, 3 deg margin | at least 63 deg | 66.0 deg (ff_cold) | 64.2 deg (ff_cold) |
-| supply power, 10 % margin | at most 0.9 mW | 0.86 mW (tt) | 0.86 mW (tt) |
-| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.007 % (ff_hot) | -0.030 % (ff_cold) |
-| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.012 % (ff_hot) | -0.040 % (ff_cold) |
-| integral nonlinearity, five levels | within 0.05 % of span | 0.005 % (ff_hot) | 0.009 % (ff_cold) |
-| end of hold phase against 1 us later | within 0.05 % | -0.026 % (ss_hot) | -0.045 % (ss_hot) |
+| output noise at 125 C, 10 % margin | at most 1080 uV | 1017 uV (ff_cold) | 1067 uV (ff_cold) |
+| phase margin, autozero loop, 3 deg margin | at least 63 deg | 67.9 deg (ff_cold) | 65.1 deg (ff_cold) |
+| supply power, 10 % margin | at most 0.9 mW | 0.87 mW (tt) | 0.87 mW (tt) |
+| memory, cycles 1 and 6 at 100 mV | within 0.05 % | -0.004 % (ss_hot) | -0.023 % (ff_cold) |
+| memory, cycles 1 and 4 after the step to 50 mV | within 0.05 % | 0.009 % (ff_cold) | -0.036 % (ff_cold) |
+| integral nonlinearity, five levels | within 0.05 % of span | 0.010 % (ff_hot) | 0.010 % (ff_hot) |
+| end of hold phase against 1 us later | within 0.05 % | -0.031 % (ss_hot) | -0.036 % (ss_hot) |
 | coupling from x to oa, oo, out and y beyond Cf | within 0.2 fF | needs the extraction | 0.108 fF |
 | coupling from xp to oa, oo, out and y | within 0.2 fF | needs the extraction | 0.008 fF |
 | coupling from xp to bot | within 2 fF | needs the extraction | 0.026 fF |
-| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 57.4 dB (ff_hot, missed) | OTA schematic only |
-| OTA gain, typical | at least 80 dB | 67.8 dB (missed) | OTA schematic only |
+| OTA gain, outputs 0.3 V to 1.4 V at 1.62 V | at least 74 dB | 54.6 dB (ff_hot, missed) | OTA schematic only |
+| OTA gain, typical | at least 80 dB | 65.9 dB (missed) | OTA schematic only |
+| gain error, typical, the plan's aim | within 0.2 % | -0.29 % (missed) | -0.32 % (missed) |
+| supply step of 50 mV with a 5 ns edge, each corner's worst offsets across p1e and the ADC's edge | at most 1 mV | | 2.19 mV (tt) to 2.75 mV (ff_hot), missed |
+| coupling from vdd and vdda to x against xp | within 1 fF | needs the extraction | 0.09 fF |
 | non-overlap gaps | 2 ns to 10 ns | 2.57 ns to 7.41 ns | 3.06 ns to 8.91 ns |
 | lead of p1e over p1 | at least 1 ns | 1.41 ns (ff_cold) | 1.68 ns (ff_cold) |
-| ADC value, switch opening at the fall of clk | within 0.5 mV | -0.026 mV (ff_cold) | -0.019 mV (ff_hot) |
+| ADC value, switch opening at the fall of clk | within 0.5 mV | 0.022 mV (ff_cold) | -0.024 mV (tt) |
 
 Without the balanced input, 10 mV pp on both inputs at 0.75 MHz moved out by 71 mV and 50 mV pp
 on vdd at 2.3 MHz by 8.1 mV. The ripple table at every corner and frequency is in the datasheet,
@@ -114,6 +120,11 @@ and doc/ripple.rst gives the balanced input's charge equations, a check of them 
 and the supply's ripple path by path. Both inputs are sampled at the fall of p1e, 3.4 ns to
 8.2 ns after the rise of clk, so a converter clocked from the same source should place that
 instant at the middle of its on-time or off-time, where its triangular ripple equals its mean.
+A step of the supply is worse than ripple when its edge meets one of the sampling edges: 50 mV
+with a 5 ns edge moved the sample by 11.6 mV at tt in the first drawing and by about 2.2 mV to
+2.8 mV in the hardened OTA, against the 1 mV rows, so a synchronised converter should also keep
+its edges out of the 15 ns around the rise of clk and the 10 ns before the ADC's switch opens
+(doc/supply_step.rst).
 
 The gain of five has its own project rows, run with gain5 high on the gain bench's sources, clock
 and ADC load and judged at every corner on the extracted layouts like the gain of ten. Each cell
@@ -248,7 +259,7 @@ bench carry the table's loads.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| core | 644.3 um | 152.8 um | 98423 um^2 |
+| core | 641.1 um | 152.8 um | 97926 um^2 |
 | bias | 39.0 um | 41.5 um | 1619 um^2 |
 | clkgen | 76.7 um | 12.2 um | 932 um^2 |
 
