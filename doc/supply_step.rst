@@ -40,7 +40,7 @@ runs shared the machine, so that sweep must be run again with ``make supply-step
 error is no longer one peak: at tt it reaches +2.16 mV at -7.5 ns and -2.22 mV at -10 ns (rising)
 across p1e, about +2 mV again at +2.5 ns, and -1.07 mV at -2.5 ns at the ADC's edge. The sign-off
 rows run the worst offsets that those decks found, and on the built design (Cc's seventh unit at
-15 um) they read as below (``.ci/run`` on a clean clone of commit 9211639, whose
+15 um) they read as below (``.ci/run`` on clean clones of 9211639 and be5d377, alike, whose
 OTA is the one built):
 
 .. list-table::
