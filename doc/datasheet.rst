@@ -6,7 +6,8 @@ power-management chip, in SKY130 transistors. It lifts the 0 mV to 100 mV drop o
 ground-referenced sense resistor to 0.35 V to 1.35 V at 500 kS/s, and removes the OTA's offset by
 autozero in every cycle. With the gain5 pin high it has a gain of five instead, for 0 mV to
 200 mV on the same span (Gain of five, below). It runs from 1.62 V to 1.98 V between -40 C and
-125 C and draws under 1 mW.
+125 C. It draws 0.87 mW at tt (extracted, ``signoff run signoff/mobsca.toml``) and more when hot
+with fast devices; the specification bounds supply power at the typical corner only.
 
 Every figure below names its source. "Schematic" and "extracted" figures are transistor
 simulations in ngspice, the first with the schematics of the three drawn cells (core, bias and
